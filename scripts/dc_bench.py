@@ -57,6 +57,7 @@ Xl4 d4 0 0 vddl vddl d4b sky130_fd_sc_hd__inv_1
 Xl5 d5 0 0 vddl vddl d5b sky130_fd_sc_hd__inv_1
 Xl6 d6 0 0 vddl vddl d6b sky130_fd_sc_hd__inv_1
 
+.option method=trap klu
 .tran {step} {stop}
 .save v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(xdut.ph1) v(xdut.ph2)
 
@@ -150,13 +151,13 @@ def main():
 
     try:
         time, clock, bits = meas.read_thermometer(folder / "thermo.txt", vdd)
-        rises, codes = meas.codes_at_rises(time, clock, bits, vdd)
+        rises, codes = meas.codes_at_rises(time, clock, bits, vdd, WARMUP)
         means = []
         for index, value in enumerate(INPUTS_V):
-            first = WARMUP + index * (SETTLE + AVERAGE) + SETTLE
+            first = index * (SETTLE + AVERAGE) + SETTLE
             window = codes[first:first + AVERAGE]
             if len(window) < AVERAGE:
-                raise meas.RecordError(f"{len(codes)} cycles in the record, {first + AVERAGE} needed")
+                raise meas.RecordError(f"{WARMUP + len(codes)} cycles in the record, {WARMUP + first + AVERAGE} needed")
             means.append(float(np.mean(meas.code_to_output(window))))
             print(f"input {value:+.3f} V: mean output {means[-1]:+.5f} V", flush=True)
         margin = decision_margin_ns(read_raw(folder / "timing.raw"), vdd)

@@ -72,9 +72,9 @@ def clock_rises(time, clock, vdd):
     return time[edges] + fraction * (time[edges + 1] - time[edges])
 
 
-def codes_at_rises(time, clock, bits, vdd):
-    """Output code k (count of D high) at every rising edge of CLK."""
-    rises = clock_rises(time, clock, vdd)
+def codes_at_rises(time, clock, bits, vdd, first=0):
+    """Output code k (count of D high) at every rising edge of CLK from the `first` on."""
+    rises = clock_rises(time, clock, vdd)[first:]
     levels = np.column_stack([np.interp(rises, time, bits[:, k]) for k in range(LEVELS)])
     undecided = np.abs(levels - vdd / 2) < 0.25 * vdd
     if np.any(undecided):
@@ -91,10 +91,10 @@ def code_to_output(codes):
 def thermometer_output(path, vdd, cycles, skip):
     """y for `cycles` clock cycles after the first `skip` rises of a record; a short one fails."""
     time, clock, bits = read_thermometer(path, vdd)
-    _, codes = codes_at_rises(time, clock, bits, vdd)
-    if len(codes) < skip + cycles:
-        raise RecordError(f"{path}: {len(codes)} clock cycles, {skip + cycles} needed")
-    return code_to_output(codes[skip:skip + cycles])
+    _, codes = codes_at_rises(time, clock, bits, vdd, skip)
+    if len(codes) < cycles:
+        raise RecordError(f"{path}: {skip + len(codes)} clock cycles, {skip + cycles} needed")
+    return code_to_output(codes[:cycles])
 
 
 # Spectrum

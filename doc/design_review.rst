@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by readers who had no part in it and worked
+concrete cases by hand and with an ideal loop model. A second reading of the plan and the
+specification added case C1. Every case below changed the design; none eased a limit. The
+result of each test is kept in ``docs/review.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - A loop break reads beta times A, not the OTA gain: at tt with int1 held in phase 2
+       (beta about 0.33) a 56 dB OTA reads 46 dB, and the virtual ground had no DC path.
+     - High
+     - VGP/VGN brought out as ports; gain is v(OUT)/v(VG) at 10 Hz with a bench-only DC
+       path; phase margin by double injection, worst of both held phases.
+     - ``ota_fast``, ``ota_slow``: gain in both held states within 0.5 dB while the loop gain
+       differs by about 9 dB; the deck fails without the DC path.
+   * - DR2
+     - The settling target around the ideal step cannot be reached: with beta times A of
+       about 205 the static error is 0.49 %.
+     - High
+     - The band is 0.1 % of the step around the value reached with phase 2 held ten times
+       longer; the step passes through Cs1 and the DAC.
+     - ``settle_fast``, ``settle_slow``; a sensitivity run on gain and bias.
+   * - DR3
+     - Switches passing 0.8 V do not conduct at ss_cold: a standard NMOS measured 28 kOhm,
+       a PMOS 4 MOhm.
+     - High
+     - Cs1 and the DAC return to VREFN; mid-rail switches are lvt transmission gates or
+       bootstrapped; NMOS at 0.3 V, PMOS at 1.3 V.
+     - Switch bench over 0.3 to 1.3 V at ss_cold with Ron times C below T/20.
+   * - DR4
+     - A pfet_01v8 input pair at 0.45 V input common mode leaves its tail no headroom at
+       ss_cold and 1.62 V.
+     - High
+     - pfet_01v8_lvt pair; input common mode VCMI = VREFN = 0.3 V.
+     - ``ota_fast``/``ota_slow`` print the tail's source-drain and saturation voltages.
+   * - DR5
+     - A standard NMOS comparator pair has no overdrive at 0.8 V and ss_cold; the decision
+       runs into phase 2.
+     - High
+     - nfet_01v8_lvt pairs; strobe to DAC drive within 5 ns at ss_cold and ss_hot.
+     - ``dc_fast`` prints the time from the last D edge to phase 2's rise.
+   * - DR6
+     - The CI time did not add up and the sine run sat at the run limit.
+     - Medium
+     - Slow-mode sine cut to 32 + 64 cycles for power; 1.2 s per modulator cycle budgeted.
+     - A timed whole CI run in a clean clone, with the seconds per modulator cycle.
+   * - DR7
+     - The first integrator's settling budget had no margin at ss_hot with high capacitance.
+     - High
+     - tau at most 5.5 ns with 1.25 pF (gm at least 0.7 mS), slew 60 V/us, 70 degrees.
+     - ``settle_fast`` at ss_hot prints tau and overshoot beside the settling time.
+   * - DR8
+     - The comparator offset's cost was understated; the summing gain is 0.15 to 0.2.
+     - Medium
+     - Offset sigma designed to 5 mV at the real g; the model divides offsets by g.
+     - The model at each corner with offsets as simulated and zeroed (not built yet).
+   * - DR9
+     - Percent of full scale was defined two ways.
+     - Medium
+     - 1 %FS is 20 mV differential (2 V full scale).
+     - Unit test: 20 mV reads 1.00 %FS.
+   * - DR10
+     - Pins driven before VDD is up forward-bias the PMOS drains into the well.
+     - High
+     - References and input ramp with VDD in the start-up rows; the power-up order is
+       given in the datasheet.
+     - A references-first case printing the peak pin current.
+   * - C1
+     - Signal pair against reference pair on separate tails: at the outer threshold
+       (163 mV) each pair is nearly fully steered, its gm is a tenth of the balanced value,
+       and 1 % tail mismatch gives about 11 mV of offset, while a bench at zero reference
+       passes.
+     - High
+     - SP is paired with RP and SN with RN, so each pair is balanced at its trip point.
+     - ``comp_offset`` at the outermost tap pair, with the midpoint pair as a second figure.
