@@ -160,6 +160,9 @@ def main():
                 raise meas.RecordError(f"{WARMUP + len(codes)} cycles in the record, {WARMUP + first + AVERAGE} needed")
             means.append(float(np.mean(meas.code_to_output(window))))
             print(f"input {value:+.3f} V: mean output {means[-1]:+.5f} V", flush=True)
+        with open(folder / "dc_means.csv", "w") as table:
+            table.write("input_v,mean_output_v\n")
+            table.writelines(f"{value},{mean}\n" for value, mean in zip(INPUTS_V, means))
         margin = decision_margin_ns(read_raw(folder / "timing.raw"), vdd)
     except (meas.RecordError, KeyError, ValueError) as error:
         meas.fail(str(error))

@@ -17,3 +17,13 @@ The SNDR routine refused every record because the comparator outputs sit between
 until the first strobe after the operating point. The routine now judges only the clock
 rises that it uses, after the skipped start-up cycles, and still fails on an undecided output
 inside them.
+
+## First integrator: DAC return kicked the floating top plate below ground
+The first transistor sine at tt (1024 cycles) read 43.8 dB SNDR, with the third harmonic at
+-44 dBc. The DAC units were gated with PH2D, so their bottom plates fell from VREFP to VREFN
+at PH2D's fall, after PH2 had opened and before PH1 had closed. The shared top plate floated
+then and was kicked down by up to 0.85 V, which turned on the top-plate switch to the
+virtual ground and drew a code-dependent charge out of the integrator. The DAC gating now
+follows a local complement of PH1, so each unit keeps its code until PH1 has tied the top
+plate to VCMI and returns to VREFN only then. The integrator's step then matched u - v within
+0.3 % in the loop, where it had drifted by up to 13 % in the first phase after a large step.
