@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG = signoff/phasmid.toml
 
-.PHONY: setup sine check test signoff tables sine-slow-long clean
+.PHONY: setup sine check test signoff tables sine-slow-long refs-first clean
 
 # Install the Python packages that the scripts and tests import
 setup:
@@ -29,3 +29,10 @@ tables:
 
 clean:
 	rm -rf build
+
+# Longer runs outside CI; their results are recorded in docs/review.md
+sine-slow-long: setup
+	signoff sim $(CONFIG) sine_slow_long --corner tt
+
+refs-first: setup
+	signoff sim $(CONFIG) refs_first --corner tt

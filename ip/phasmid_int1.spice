@@ -152,34 +152,35 @@ XMGN6C GN6 PH1L VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 XMGN6D GN6 DN6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * DAC drivers between the references: lvt PMOS, as a standard one has 0.1 V of overdrive from
-* 1.3 V at ss_cold
-XMRP0P DBP0 GP0 VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
+* 1.3 V at ss_cold. Their well sits on VREFP, so that references applied before VDD do not
+* forward-bias a source into a well at VDD.
+XMRP0P DBP0 GP0 VREFP VREFP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
 XMRP0N DBP0 GP0 VREFN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRP1P DBP1 GP1 VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
+XMRP1P DBP1 GP1 VREFP VREFP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
 XMRP1N DBP1 GP1 VREFN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRP2P DBP2 GP2 VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
+XMRP2P DBP2 GP2 VREFP VREFP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
 XMRP2N DBP2 GP2 VREFN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRP3P DBP3 GP3 VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
+XMRP3P DBP3 GP3 VREFP VREFP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
 XMRP3N DBP3 GP3 VREFN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRP4P DBP4 GP4 VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
+XMRP4P DBP4 GP4 VREFP VREFP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
 XMRP4N DBP4 GP4 VREFN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRP5P DBP5 GP5 VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
+XMRP5P DBP5 GP5 VREFP VREFP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
 XMRP5N DBP5 GP5 VREFN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRP6P DBP6 GP6 VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
+XMRP6P DBP6 GP6 VREFP VREFP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
 XMRP6N DBP6 GP6 VREFN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRN0P DBN0 GN0 VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
+XMRN0P DBN0 GN0 VREFP VREFP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
 XMRN0N DBN0 GN0 VREFN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRN1P DBN1 GN1 VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
+XMRN1P DBN1 GN1 VREFP VREFP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
 XMRN1N DBN1 GN1 VREFN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRN2P DBN2 GN2 VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
+XMRN2P DBN2 GN2 VREFP VREFP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
 XMRN2N DBN2 GN2 VREFN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRN3P DBN3 GN3 VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
+XMRN3P DBN3 GN3 VREFP VREFP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
 XMRN3N DBN3 GN3 VREFN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRN4P DBN4 GN4 VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
+XMRN4P DBN4 GN4 VREFP VREFP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
 XMRN4N DBN4 GN4 VREFN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRN5P DBN5 GN5 VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
+XMRN5P DBN5 GN5 VREFP VREFP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
 XMRN5N DBN5 GN5 VREFN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRN6P DBN6 GN6 VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
+XMRN6P DBN6 GN6 VREFP VREFP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2 as=2.32 pd=9 ps=17.16
 XMRN6N DBN6 GN6 VREFN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * amplifier: VGP feeds the inverting input

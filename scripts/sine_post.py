@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 from pathlib import Path
 
 import phasmid_meas as meas
@@ -26,6 +27,14 @@ def main():
     meas.say("snr_db", result["snr_db"])
     meas.say("thd_db", result["thd_db"])
     meas.say("mean_code", float(y.mean()))
+
+    # CPU seconds per modulator cycle, from ngspice's own account in the run's log
+    log = folder / "run.log"
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log.read_text(errors="replace")) if log.exists() else []
+    if found:
+        meas.say("cpu_s_per_cycle", float(found[-1]) / (options.skip + options.cycles))
+    else:
+        print("note: run.log gives no analysis time, so no seconds per cycle", flush=True)
 
 
 if __name__ == "__main__":

@@ -41,13 +41,34 @@ Xl6 d6 0 0 vddl vddl d6b sky130_fd_sc_hd__inv_1
 
 .control
 run
-let ipeak_refp_ma = 1e3*vecmax(abs(i(vrefp)))
-let ipeak_refn_ma = 1e3*vecmax(abs(i(vrefn)))
-let ipeak_inp_ma = 1e3*vecmax(abs(i(vinp)))
-let ipeak_inn_ma = 1e3*vecmax(abs(i(vinn)))
+let arefp = abs(i(vrefp))
+let arefn = abs(i(vrefn))
+let ainp = abs(i(vinp))
+let ainn = abs(i(vinn))
+* skip the first 0.2 us, where the pins charge the decoupling capacitors from 0 V
+meas tran ipeak_refp max arefp from=0.2u to=4u
+meas tran ipeak_refn max arefn from=0.2u to=4u
+meas tran ipeak_inp max ainp from=0.2u to=4u
+meas tran ipeak_inn max ainn from=0.2u to=4u
+meas tran irefp_unpowered avg arefp from=0.8u to=1u
+meas tran irefn_unpowered avg arefn from=0.8u to=1u
+meas tran iinp_unpowered avg ainp from=0.8u to=1u
+meas tran iinn_unpowered avg ainn from=0.8u to=1u
+let ipeak_refp_ma = 1e3*ipeak_refp
+let ipeak_refn_ma = 1e3*ipeak_refn
+let ipeak_inp_ma = 1e3*ipeak_inp
+let ipeak_inn_ma = 1e3*ipeak_inn
+let irefp_unpowered_ma = 1e3*irefp_unpowered
+let irefn_unpowered_ma = 1e3*irefn_unpowered
+let iinp_unpowered_ma = 1e3*iinp_unpowered
+let iinn_unpowered_ma = 1e3*iinn_unpowered
 echo "ipeak_refp_ma = $&ipeak_refp_ma"
 echo "ipeak_refn_ma = $&ipeak_refn_ma"
 echo "ipeak_inp_ma = $&ipeak_inp_ma"
 echo "ipeak_inn_ma = $&ipeak_inn_ma"
+echo "irefp_unpowered_ma = $&irefp_unpowered_ma"
+echo "irefn_unpowered_ma = $&irefn_unpowered_ma"
+echo "iinp_unpowered_ma = $&iinp_unpowered_ma"
+echo "iinn_unpowered_ma = $&iinn_unpowered_ma"
 .endc
 .end

@@ -41,6 +41,7 @@ Xl6 d6 0 0 vddl vddl d6b sky130_fd_sc_hd__inv_1
 
 .control
 run
+rusage time
 let pdelivered = -v(vdd)*i(vvdd) - v(vrefp)*i(vrefp) - v(vrefn)*i(vrefn)
 meas tran pavg avg pdelivered from=4u to=132u
 let power_mw = pavg*1e3
