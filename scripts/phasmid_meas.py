@@ -145,8 +145,10 @@ def sndr(y, signal_bin, band_bins, width=1):
 # DC error
 
 def percent_fs(error_v):
-    """Error in %FS: 100 |error| / 2 V, so 20 mV differential reads 1.00 %FS."""
-    return 100.0 * abs(error_v) / FULL_SCALE_V
+    """Error in %FS: 100 |error| / 2 V, so 20 mV differential reads 1.00 %FS.
+
+    Rounded to 1e-6 %FS, so that a sum of equal codes does not print as 3e-15."""
+    return round(100.0 * abs(error_v) / FULL_SCALE_V, 6)
 
 
 def worst_error_pct(inputs_v, means):

@@ -1,0 +1,115 @@
+# Phasmid
+
+Phasmid is a second-order, 3-bit switched-capacitor delta-sigma modulator on SKY130 for the
+telemetry and current-sense path of a power-management chip. It converts a 2 Vpp differential
+input (common mode 0.8 V, references VREFP = 1.3 V and VREFN = 0.3 V) into a seven-wire
+thermometer code at the clock rate. Fast mode runs an 8 MHz clock for a 125 kHz band; slow
+mode (pin SLOW high) runs a 1 MHz clock for a 15.6 kHz band at one eighth of the OTA bias. Both
+modes use an oversampling ratio of 32.
+
+The loop uses input feedforward with a unity signal transfer function, so both integrators
+carry only shaped quantization noise. The input is sampled by bootstrapped NMOS switches onto
+the first integrator and also goes straight to the quantizer's passive summing node.
+
+    INP/INN ──┬── bootstrapped S/H ─► Σ ─► INT1 ──x1──► INT2 ──x2──┐
+              │                       ▲      │                    │
+              │                       │      ▼                    ▼
+              └─────────── u ───────► summing node  w = g·(u + 2·x1 + x2)
+                                      │                           │
+                        7-unit MIM DAC ◄── D0..D6 ◄── 7 comparators against ladder taps
+                        (VREFP/VREFN)                 (res_high_po, VREFP..VREFN)
+
+Every block is a hand-written SPICE subcircuit under `ip/`, sized from the gm/ID and delay
+tables under `sizing/tables/` that `make tables` regenerates with ngspice.
+
+| cell | contents |
+|---|---|
+| `phasmid_int1` | first integrator: bootstrapped input switches, Cs1 and a 7-unit DAC per side (cap_mim_m3_1, 190 fF units), Ci1, folded-cascode OTA, switched-capacitor CMFB |
+| `phasmid_int2` | second integrator: one-unit Cs2 and Ci2, the same OTA and CMFB |
+| `phasmid_sum` | passive summing network, 1 : 2 : 1 from u, x1 and x2, reset in phase 2 |
+| `phasmid_comp` | dynamic comparator with lvt input pairs (SP against RP, SN against RN), kickback isolation and an SR latch |
+| `phasmid_ladder` | res_high_po threshold ladder with MIM-decoupled taps and the 0.8 V midpoint VCMO |
+| `phasmid_clkgen` | non-overlapping phases PH1, PH2, their delayed copies and the comparator strobe from CLK |
+| `phasmid_bias` | OTA bias chain from a 10 µA input; SLOW divides the OTA currents by 8 |
+| `phasmid_ota`, `phasmid_cmfb`, `phasmid_bootsw` | sub-blocks included by the integrators |
+| `phasmid_quant`, `phasmid_mod` | the quantizer level and the whole modulator |
+
+## Ports of phasmid_mod
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V |
+| INP, INN | input | differential input, 0.8 V common mode, ±1 V full scale |
+| VREFP, VREFN | input | references, 1.3 V and 0.3 V |
+| IBIAS | input | 10 µA sourced from VDD into the pin |
+| CLK | input | 50 % duty clock, 8 MHz (fast) or 1 MHz (slow) |
+| SLOW | input | high for slow mode |
+| D0..D6 | output | thermometer code, D0 the lowest threshold; sample on CLK's rising edge |
+
+Power up VDD before, or together with, the references and the input: a pin driven above the
+supply forward-biases the PMOS drains into their wells.
+
+## Results
+
+All figures are from the schematic with estimated wire loads (nothing is drawn or extracted
+yet), at the corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold
+(1.62 V, -40 C) and ff_cold (1.98 V, -40 C). "Run" names the bench of `signoff/phasmid.toml`
+that made the figure; "worst" is the worst corner.
+
+| row | limit | result | run |
+|---|---|---|---|
+| sine_tt: SNDR, fast mode, -2 dBFS sine, 1024 cycles | at least 66 dB | 74.1 dB at tt (SNR 78.7 dB, THD -74.9 dB) | `sine_fast`, tt |
+| power_fast | at most 2 mW | 1.14 mW at tt | `sine_fast`, tt |
+| power_slow (stretch 0.18 mW) | at most 0.3 mW | 0.184 mW at tt; the stretch row is missed | `sine_slow`, tt |
+| ota_gain_fast, ota_gain_slow | at least 50 dB | 57.4 dB, 59.4 dB worst (ss_hot) | `ota_fast`, `ota_slow` |
+| pm_dm_fast, pm_dm_slow | at least 60 deg | 80.5 deg, 80.9 deg worst | `ota_fast`, `ota_slow` |
+| pm_cm_fast, pm_cm_slow | at least 60 deg | 79.6 deg, 82.0 deg worst (ss_cold) | `ota_fast`, `ota_slow` |
+| settle_fast, settle_slow | at most 55 ns, 440 ns | 41.7 ns, 233 ns worst (ss_hot) | `settle_fast`, `settle_slow` |
+| comp_offset: sigma of 20 draws | at most 10 mV | 4.4 mV at tt, 4.3 mV at ss_cold, 4.4 mV at ff_cold; open at ss_hot (see `signoff/pending`) | `comp_offset` |
+| sampler_thd, -1 dBFS at 101.6 kHz | at most -74 dBc | -124.1 dBc worst, at the instant the top plate opens; -81.0 dBc worst once the bottom plate has opened too | `sampler` |
+| startup_fast | at most 1 %FS | 0.22 %FS worst (ff_cold) | `startup_fast` |
+| startup_slow | at most 1 %FS | 0.22 %FS worst of ss_hot, ss_cold, ff_cold; open at tt (see `signoff/pending`) | `startup_slow` |
+| dc_fast | at most 1 %FS | 0.067 %FS at ss_cold | `dc_fast`, ss_cold |
+| sndr_fast, sndr_slow, agree_fast, agree_slow | | not built yet: they need the model | |
+
+The spectrum of the typical-corner sine (`sine_fast` at tt, schematic) is below. It was made by
+`python3 scripts/plot_spectrum.py` from that run's thermometer record.
+
+![Output spectrum, sine_fast at tt](docs/img/spectrum_tt.png)
+
+At tt in fast mode the two OTAs take 1.00 mW (277 uA each, `ota_fast` prints `iota_ua`), the bias
+chain 51 uW, and the clock generator, comparators, ladder, DAC drivers and reference charge
+the remaining 0.09 mW of the 1.14 mW that `sine_fast` measures. The block figures at tt and the
+design review's tests are in `docs/review.md`.
+
+## What you need
+
+- ngspice (45 was used), with the SKY130 kit under `$PDK_ROOT/sky130A`
+- `signoff`, the project's sign-off command (`signoff help`)
+- Python 3 with numpy, scipy, pytest and matplotlib (`requirements.txt`; `make setup` installs them)
+
+## Running it
+
+The main job converts a -2 dBFS sine with the whole modulator on transistors at the typical
+corner in fast mode, and prints its SNDR and power:
+
+    make sine
+
+The tests that CI runs, the unit tests and then the whole sign-off, are:
+
+    make check
+
+Both commands do their own set-up on a fresh machine. `make tables` regenerates the sizing
+tables, and `signoff sim signoff/phasmid.toml BENCH --corner CORNER` runs one bench at one
+corner while you work.
+
+## Sign-off
+
+`signoff run signoff/phasmid.toml` runs every bench of the configuration at the corners of the
+specification and judges each figure against the locked limits in `signoff/phasmid.limits.toml`.
+Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failure stands in `signoff/pending`, the list of what is not met or not built yet, with its
+reason and, for a missed row, its best figure.
+
+Design failures met on the way are kept in `docs/notes.md`. The design review's cases are in
+`doc/design_review.rst`, and the result of each test in `docs/review.md`.
