@@ -58,24 +58,31 @@ that made the figure; "worst" is the worst corner.
 
 | row | limit | result | run |
 |---|---|---|---|
-| sine_tt: SNDR, fast mode, -2 dBFS sine, 1024 cycles | at least 66 dB | 74.1 dB at tt (SNR 78.7 dB, THD -74.9 dB) | `sine_fast`, tt |
+| sine_tt: SNDR, fast mode, -2 dBFS sine, 1024 cycles | at least 66 dB | 80.3 dB at tt (SNR 84.3 dB, THD -81.2 dB) | `sine_fast`, tt |
 | power_fast | at most 2 mW | 1.14 mW at tt | `sine_fast`, tt |
 | power_slow (stretch 0.18 mW) | at most 0.3 mW | 0.184 mW at tt; the stretch row is missed | `sine_slow`, tt |
 | ota_gain_fast, ota_gain_slow | at least 50 dB | 57.4 dB, 59.4 dB worst (ss_hot) | `ota_fast`, `ota_slow` |
 | pm_dm_fast, pm_dm_slow | at least 60 deg | 80.5 deg, 80.9 deg worst | `ota_fast`, `ota_slow` |
 | pm_cm_fast, pm_cm_slow | at least 60 deg | 79.6 deg, 82.0 deg worst (ss_cold) | `ota_fast`, `ota_slow` |
 | settle_fast, settle_slow | at most 55 ns, 440 ns | 41.7 ns, 233 ns worst (ss_hot) | `settle_fast`, `settle_slow` |
-| comp_offset: sigma of 20 draws | at most 10 mV | 4.4 mV at tt, 4.3 mV at ss_cold, 4.4 mV at ff_cold; open at ss_hot (see `signoff/pending`) | `comp_offset` |
+| comp_offset: sigma of 20 draws, outermost pair | at most 10 mV | 5.48 mV worst (ss_hot); 5.36 mV at tt | `comp_offset` |
 | sampler_thd, -1 dBFS at 101.6 kHz | at most -74 dBc | -124.1 dBc worst, at the instant the top plate opens; -81.0 dBc worst once the bottom plate has opened too | `sampler` |
 | startup_fast | at most 1 %FS | 0.22 %FS worst (ff_cold) | `startup_fast` |
-| startup_slow | at most 1 %FS | 0.22 %FS worst of ss_hot, ss_cold, ff_cold; open at tt (see `signoff/pending`) | `startup_slow` |
-| dc_fast | at most 1 %FS | 0.067 %FS at ss_cold | `dc_fast`, ss_cold |
+| startup_slow | at most 1 %FS | 0 %FS at tt, ss_hot and ss_cold | `startup_slow` |
+| dc_fast | at most 1 %FS | 0.085 %FS at tt, 0.076 at ss_hot, 0.067 at ss_cold | `dc_fast` |
+| dc_slow | at most 1 %FS | 0.19 %FS at ss_hot, 0.063 at ss_cold; open at tt (see `signoff/pending`) | `dc_slow` |
 | sndr_fast, sndr_slow, agree_fast, agree_slow | | not built yet: they need the model | |
 
-The spectrum of the typical-corner sine (`sine_fast` at tt, schematic) is below. It was made by
+The figures are those of the last whole `signoff run` in a clean clone. The spectrum of its
+typical-corner sine (`sine_fast` at tt, schematic) is below, made by
 `python3 scripts/plot_spectrum.py` from that run's thermometer record.
 
 ![Output spectrum, sine_fast at tt](docs/img/spectrum_tt.png)
+
+The DC transfer at tt (`dc_fast`, schematic, five inputs, each code averaged over 128 cycles)
+was plotted by `python3 scripts/plot_dc.py` from that run's `dc_means.csv`:
+
+![DC transfer, dc_fast at tt](docs/img/dc_tt.png)
 
 At tt in fast mode the two OTAs take 1.00 mW (277 uA each, `ota_fast` prints `iota_ua`), the bias
 chain 51 uW, and the clock generator, comparators, ladder, DAC drivers and reference charge
