@@ -40,8 +40,9 @@ XB1 AY SN SB VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 XB2 AX RN SB VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascodes keep the latch's kickback off the input drains, and so off the summing node
-XKX X VDD AX VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKY Y VDD AY VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Narrow and long, so that X can fall 0.6 V and still leave them 0.14 V at ff_cold.
+XKX X VDD AX VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XKY Y VDD AY VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * tails, 1 uA each at tt (0.8 at ss_cold, 0.7 at ss_hot, 1.7 at ff_cold)
 * The long devices stay on and a short switch below them is gated instead, because a gated
@@ -53,16 +54,14 @@ XTB1 SB VDD TB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42
 XTB2 TB VDD UB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XTB3 UB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* loads, 400 kOhm, 0.4 V drop: gain 5 at tt (3 at ss_hot, 8 at ff_cold)
-* A larger drop would raise the gain but push the cascodes into triode at ff_cold, where the
-* input capacitance then grows and the summing gain falls 13 % below the ladder's.
+* loads, 560 kOhm, 0.6 V drop: gain 7 at tt (4 at ss_hot, 10 at ff_cold)
 * Poly, because a standard PMOS load leaves the pair no headroom at 1.62 V and a small lvt
 * one mismatches by 20 mV.
-XLX VDD X VSS sky130_fd_pr__res_high_po_0p35 l=430
-XLY VDD Y VSS sky130_fd_pr__res_high_po_0p35 l=430
+XLX VDD X VSS sky130_fd_pr__res_high_po_0p35 l=600
+XLY VDD Y VSS sky130_fd_pr__res_high_po_0p35 l=600
 
 * strongarm latch
-* Sized above minimum, because its offset is divided only by the preamplifier's gain.
+* Sized so that its offset, divided by the preamplifier's gain, stays under 3 mV.
 XMT T CK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM1 P1 X T VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2 P2 Y T VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
