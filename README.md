@@ -67,8 +67,8 @@ that made the figure; "worst" is the worst corner.
 | settle_fast, settle_slow | at most 55 ns, 440 ns | 41.7 ns, 233 ns worst (ss_hot) | `settle_fast`, `settle_slow` |
 | comp_offset: sigma of 20 draws, outermost pair | at most 10 mV | 5.48 mV worst (ss_hot); 5.36 mV at tt | `comp_offset` |
 | sampler_thd, -1 dBFS at 101.6 kHz | at most -74 dBc | -124.1 dBc worst, at the instant the top plate opens; -81.0 dBc worst once the bottom plate has opened too | `sampler` |
-| startup_fast | at most 1 %FS | 0.22 %FS worst (ff_cold) | `startup_fast` |
-| startup_slow | at most 1 %FS | 0 %FS at tt, ss_hot and ss_cold | `startup_slow` |
+| startup_fast | at most 1 %FS | 0.22 %FS worst (ss_hot and ff_cold) | `startup_fast` |
+| startup_slow | at most 1 %FS | 0 %FS at every corner | `startup_slow` |
 | dc_fast | at most 1 %FS | 0.085 %FS at tt, 0.076 at ss_hot, 0.067 at ss_cold | `dc_fast` |
 | dc_slow | at most 1 %FS | 0.19 %FS at ss_hot, 0.063 at ss_cold; open at tt (see `signoff/pending`) | `dc_slow` |
 | sndr_fast, sndr_slow, agree_fast, agree_slow | | not built yet: they need the model | |
