@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit existed, by readers who had no part in it and worked
 concrete cases by hand and with an ideal loop model. A second reading of the plan and the
 specification added case C1. Every case below changed the design; none eased a limit. The
-result of each test is kept in ``docs/review.md``.
+result of each test is kept in ``doc/review.md``.
 
 .. list-table::
    :header-rows: 1

@@ -186,14 +186,4 @@ XMRN6N DBN6 GN6 VREFN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 * amplifier: VGP feeds the inverting input
 XOTA VDD VSS VGN VGP OUTP OUTN CMI VBN VBNC VBP VBPC phasmid_ota
 XCMFB VDD VSS OUTP OUTN VCMO VBCM PH1 PH2 CMO phasmid_cmfb
-
-* wire load (estimate; dropped once drawn)
-CWTOPP TOPP VSS 30f
-CWTOPN TOPN VSS 30f
-CWBSP BSP VSS 20f
-CWBSN BSN VSS 20f
-CWVGP VGP VSS 10f
-CWVGN VGN VSS 10f
-CWOUTP OUTP VSS 20f
-CWOUTN OUTN VSS 20f
 .ends

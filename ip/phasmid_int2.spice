@@ -35,8 +35,9 @@ XCSN TOPN BSN sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
 XCIP VGP FBP sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
 XCIN VGN FBN sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
 
-* amplifier: VGP feeds the inverting input
-XOTA VDD VSS VGN VGP OUTP OUTN CMI VBN VBNC VBP VBPC phasmid_ota
+* amplifier at a quarter of int1's current: it drives a fifth of the load and its errors are
+* shaped by the loop; VGP feeds the inverting input
+XOTA VDD VSS VGN VGP OUTP OUTN CMI VBN VBNC VBP VBPC phasmid_ota fingers=4
 XCMFB VDD VSS OUTP OUTN VCMO VBCM PH1 PH2 CMO phasmid_cmfb
 
 * wire load (estimate; dropped once drawn)

@@ -1,29 +1,29 @@
 * phasmid_ota
-.subckt phasmid_ota VDD VSS INP INN OUTP OUTN CMI VBN VBNC VBP VBPC
+.subckt phasmid_ota VDD VSS INP INN OUTP OUTN CMI VBN VBNC VBP VBPC fingers=17
 
-* tail, 34 fingers of the bias replica: 140 uA fast, 17 uA slow
+* tail, twice 'fingers' fingers of the bias replica: 140 uA fast, 17 uA slow at 17
 * VSD 0.65 V against VDSAT 0.15 V at ss_cold
-XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=136 l=1 nf=34 ad=34 as=34.32 pd=153 ps=161.16
+XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w={8*fingers} l=1 nf={2*fingers} ad={2*fingers} as={2*fingers+0.32} pd={9*fingers} ps={9*fingers+8.16}
 
 * input pair, bulk on the tail: gm/ID 13.6 at L 0.5, gm 0.96 mS at tt, 0.83 mS at ss_hot
 XMIP FN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=150 l=0.5 nf=10 ad=37.5 as=38.7 pd=155 ps=185.16
 XMIN FP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=150 l=0.5 nf=10 ad=37.5 as=38.7 pd=155 ps=185.16
 
-* sinks, 17 fingers each: half on VBN, half on the CMFB; VDS 0.22-0.34 V fast
-XMSP FP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=34 l=1 nf=17 ad=8.58 as=8.58 pd=44.58 ps=44.58
-XMSN FN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=34 l=1 nf=17 ad=8.58 as=8.58 pd=44.58 ps=44.58
-XMCP FP CMI VSS VSS sky130_fd_pr__nfet_01v8 w=34 l=1 nf=17 ad=8.58 as=8.58 pd=44.58 ps=44.58
-XMCN FN CMI VSS VSS sky130_fd_pr__nfet_01v8 w=34 l=1 nf=17 ad=8.58 as=8.58 pd=44.58 ps=44.58
+* sinks, 'fingers' fingers each: half on VBN, half on the CMFB; VDS 0.22-0.34 V fast
+XMSP FP VBN VSS VSS sky130_fd_pr__nfet_01v8 w={2*fingers} l=1 nf={fingers} ad={0.5*fingers+0.08} as={0.5*fingers+0.08} pd={2.58*fingers+0.72} ps={2.58*fingers+0.72}
+XMSN FN VBN VSS VSS sky130_fd_pr__nfet_01v8 w={2*fingers} l=1 nf={fingers} ad={0.5*fingers+0.08} as={0.5*fingers+0.08} pd={2.58*fingers+0.72} ps={2.58*fingers+0.72}
+XMCP FP CMI VSS VSS sky130_fd_pr__nfet_01v8 w={2*fingers} l=1 nf={fingers} ad={0.5*fingers+0.08} as={0.5*fingers+0.08} pd={2.58*fingers+0.72} ps={2.58*fingers+0.72}
+XMCN FN CMI VSS VSS sky130_fd_pr__nfet_01v8 w={2*fingers} l=1 nf={fingers} ad={0.5*fingers+0.08} as={0.5*fingers+0.08} pd={2.58*fingers+0.72} ps={2.58*fingers+0.72}
 
 * NMOS cascodes, short for the fold pole: gm/gds 65 at ss_hot
-XMNP OUTP VBNC FP VSS sky130_fd_pr__nfet_01v8 w=20.4 l=0.5 nf=17 ad=5.148 as=5.148 pd=30.18 ps=30.18
-XMNN OUTN VBNC FN VSS sky130_fd_pr__nfet_01v8 w=20.4 l=0.5 nf=17 ad=5.148 as=5.148 pd=30.18 ps=30.18
+XMNP OUTP VBNC FP VSS sky130_fd_pr__nfet_01v8 w={1.2*fingers} l=0.5 nf={fingers} ad={0.3*fingers+0.048} as={0.3*fingers+0.048} pd={1.8*fingers-0.42} ps={1.8*fingers-0.42}
+XMNN OUTN VBNC FN VSS sky130_fd_pr__nfet_01v8 w={1.2*fingers} l=0.5 nf={fingers} ad={0.3*fingers+0.048} as={0.3*fingers+0.048} pd={1.8*fingers-0.42} ps={1.8*fingers-0.42}
 
-* sources, 17 fingers: 70 uA fast, half the tail, so the slew is symmetric
-XMSRP PP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=68 l=1 nf=17 ad=17.16 as=17.16 pd=80.58 ps=80.58
-XMSRN PN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=68 l=1 nf=17 ad=17.16 as=17.16 pd=80.58 ps=80.58
+* sources, 'fingers' fingers: 70 uA fast at 17, half the tail, so the slew is symmetric
+XMSRP PP VBP VDD VDD sky130_fd_pr__pfet_01v8 w={4*fingers} l=1 nf={fingers} ad={fingers+0.16} as={fingers+0.16} pd={4.58*fingers+2.72} ps={4.58*fingers+2.72}
+XMSRN PN VBP VDD VDD sky130_fd_pr__pfet_01v8 w={4*fingers} l=1 nf={fingers} ad={fingers+0.16} as={fingers+0.16} pd={4.58*fingers+2.72} ps={4.58*fingers+2.72}
 
 * PMOS cascodes, lvt so that VBPC stays above ground at ss_cold
-XMPP OUTP VBPC PP VDD sky130_fd_pr__pfet_01v8_lvt w=170 l=1 nf=17 ad=42.9 as=42.9 pd=188.58 ps=188.58
-XMPN OUTN VBPC PN VDD sky130_fd_pr__pfet_01v8_lvt w=170 l=1 nf=17 ad=42.9 as=42.9 pd=188.58 ps=188.58
+XMPP OUTP VBPC PP VDD sky130_fd_pr__pfet_01v8_lvt w={10*fingers} l=1 nf={fingers} ad={2.5*fingers+0.4} as={2.5*fingers+0.4} pd={11*fingers+1.58} ps={11*fingers+1.58}
+XMPN OUTN VBPC PN VDD sky130_fd_pr__pfet_01v8_lvt w={10*fingers} l=1 nf={fingers} ad={2.5*fingers+0.4} as={2.5*fingers+0.4} pd={11*fingers+1.58} ps={11*fingers+1.58}
 .ends

@@ -8,7 +8,7 @@ import numpy as np
 
 RECORD = "sampler_record.txt"
 OPEN_RECORD = "sampler_open.txt"
-SAMPLES = 1024
+SAMPLES = 160
 CLOCK_PERIOD = 125e-9
 HARMONICS = range(2, 10)
 

@@ -34,8 +34,7 @@ Xl4 d4 0 0 vddl vddl d4b sky130_fd_sc_hd__inv_1
 Xl5 d5 0 0 vddl vddl d5b sky130_fd_sc_hd__inv_1
 Xl6 d6 0 0 vddl vddl d6b sky130_fd_sc_hd__inv_1
 
-* KLU and trapezoidal integration: about 2.5 times faster than gear with the sparse solver
-.option method=trap klu
+.include tb/modulator_options.inc
 .tran 1n {tstop} uic
 .save i(vrefp) i(vrefn) i(vinp) i(vinn)
 

@@ -1,83 +1,68 @@
-* phasmid sampler THD
+* sampler: first integrator's bootstrapped sampler, -1 dBFS at 100 kHz, 8 MHz clock
+.include ip/phasmid_bias.spice
+.include ip/phasmid_clkgen.spice
 
-.include ip/phasmid_bootsw.spice
+* supply, references, bias, clock
+Vdd vdds 0 {vdd}
+Rdd vdds vdd 0.5
+Vrp vrps 0 {vrefp}
+Rrp vrps vrefp 10
+Vrn vrns 0 {vrefn}
+Rrn vrns vrefn 10
+Vcm vcms 0 {(vrefp+vrefn)/2}
+Rcm vcms vcmo 10
+Ib vdd ib 10u
+Rslow slow 0 50
+Vclk clks 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
+Rclk clks clk 50
+Xb vdd 0 ib slow vbn vbnc vbp vbpc vbcm phasmid_bias
+Xck vdd 0 clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db ck phasmid_clkgen
 
-* supply, references, clock
-VDDS VDDP 0 {vdd}
-RVDD VDDP VDD 0.5
-VRN VRNS 0 {vrefn}
-RRN VRNS VREFN 10
-VCM VCMS 0 {vrefn}
-RCM VCMS VCMI 10
-VCLK CLKS 0 PULSE(0 {vdd} 0 1n 1n 61.5n 125n)
-RCLK CLKS CLK 50
+* -1 dBFS input, two cycles in 160 clocks
+Vinp inps 0 sin(0.8 0.4455 100k)
+Vinn inns 0 sin(0.8 -0.4455 100k)
+Rinp inps inp 50
+Rinn inns inn 50
 
-* virtual-ground stand-in for int1's OTA input during PH2
-VVG VGS 0 {vrefn}
-RVG VGS VG 10
+* first integrator with a fixed code; its virtual ground held at VCMI by the bench, so the
+* integrator cannot run to a rail while the input is sampled open loop
+Vdh dhs 0 {vdd}
+Rdh dhs dh 50
+Rdl 0 dl 50
+Vvg vgs 0 {vrefn}
+Rvgp vgs vgp 10
+Rvgn vgs vgn 10
+Xi1 vdd 0 inp inn vrefp vrefn vrefn vcmo ph1 ph1d ph2 ph2d dh dh dh dl dl dl dl
++ outp outn outp outn cm cm vgp vgn vbn vbnc vbp vbpc vbcm phasmid_int1
 
-* -1 dBFS input, 13 cycles in 1024 clocks
-VINP INPS 0 SIN(0.8 0.4455 101.5625k)
-VINN INNS 0 SIN(0.8 -0.4455 101.5625k)
-RINP INPS INP 50
-RINN INNS INN 50
+* the rest of the modulator on the clock lines
+Cl1 ph1 0 0.5p
+Cl2 ph2 0 0.6p
+Cl1d ph1d 0 0.5p
+Cl2d ph2d 0 0.6p
+Clck ck 0 0.25p
+Cwx1p outp 0 0.2p
+Cwx1n outn 0 0.2p
 
-XCLK VDD 0 CLK PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB CK phasmid_clkgen
-
-* rest of the modulator on the clock lines
-CL1 PH1 0 1p
-CL2 PH2 0 1p
-CL1D PH1D 0 0.9p
-CL2D PH2D 0 1p
-CL1B PH1B 0 0.3p
-CL2B PH2B 0 0.3p
-CL1DB PH1DB 0 0.3p
-CL2DB PH2DB 0 0.3p
-CLCK CK 0 0.3p
-
-* P side: input switch, Cs1, top-plate and reference switches
-XSWP VDD 0 PH1D INP BOTP phasmid_bootsw
-XCSP1 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
-XCSP2 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
-XCSP3 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
-XCSP4 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
-XCSP5 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
-XCSP6 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
-XCSP7 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
-XMTP TOPP PH1 VCMI 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMGP TOPP PH2 VG 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMRP BOTP PH2D VREFN 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* N side
-XSWN VDD 0 PH1D INN BOTN phasmid_bootsw
-XCSN1 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
-XCSN2 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
-XCSN3 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
-XCSN4 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
-XCSN5 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
-XCSN6 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
-XCSN7 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
-XMTN TOPN PH1 VCMI 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMGN TOPN PH2 VG 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMRN BOTN PH2D VREFN 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.include tb/modulator_options.inc
 
 .control
-save v(VDDP) v(PH1D) v(TOPP) v(BOTP) v(TOPN) v(BOTN)
-tran 5n 129.2u
+save v(vdd) v(ph1) v(ph1d) v(xi1.topp) v(xi1.bsp) v(xi1.topn) v(xi1.bsn)
+tran 5n 21.2u
+rusage all
 
 * sample instants, after 8 warm-up cycles
-* The record is taken as PH1D starts to fall: PH1 has opened 1.5 ns before, so the top-plate
-* charge that int1 integrates is frozen, and the input switch still holds the bottom plate.
-* Once PH1D has fallen both plates float, and the input switch's turn-off charge moves the
-* voltage across Cs1 by the ratio of the plates' parasitics while the top-plate charge stays
-* put. That voltage is written as a second record, for reference.
-let high = 0.9*v(VDDP)[0]
-let low = 0.1*v(VDDP)[0]
-meas tran tfrozen when v(PH1D)=$&high fall=9
-meas tran topen when v(PH1D)=$&low fall=9
-let vd = v(BOTP) - v(TOPP) - v(BOTN) + v(TOPN)
-let frozen = tfrozen + 125n*vector(1024)
-let released = topen + 125n*vector(1024)
+* The record is taken as PH1 falls through half the supply, where the top-plate switch opens
+* and freezes the charge that int1 integrates. After that the top plate floats on Cs1 and the
+* DAC units, so the voltage across Cs1 follows the input by half while the charge stays put.
+* The voltage once PH1D has also fallen is written as a second record, for reference.
+let half = 0.5*v(vdd)[0]
+let low = 0.1*v(vdd)[0]
+meas tran tfrozen when v(ph1)=$&half fall=9
+meas tran topen when v(ph1d)=$&low fall=9
+let vd = v(xi1.bsp) - v(xi1.topp) - v(xi1.bsn) + v(xi1.topn)
+let frozen = tfrozen + 125n*vector(160)
+let released = topen + 125n*vector(160)
 set tranplot = $curplot
 
 setplot new
@@ -91,6 +76,6 @@ let instant = {$tranplot}.released
 setscale instant
 let vopen = interpolate({$tranplot}.vd)
 wrdata sampler_open.txt vopen
-echo "sampler: two records of 1024 samples written"
+echo "sampler: two records of 160 samples written"
 .endc
 .end

@@ -1,52 +1,4 @@
 * sine_slow_long: whole modulator, slow mode, -2 dBFS sine in bin 5 of 1024
-.param period=1u fin='5/(1024*period)' amp='0.5*10**(-2/20)'
-.param ncyc=1056 tstop='ncyc*period'
-.include ip/phasmid_quant.spice
-.include ip/phasmid_mod.spice
-
-* supplies and references
-Vvdd vdd_s 0 {vdd}
-Rvdd vdd_s vdd 0.5
-Vvdl vddl 0 {vdd}
-Vrefp refp_s 0 {vrefp}
-Rrefp refp_s vrefp 10
-Vrefn refn_s 0 {vrefn}
-Rrefn refn_s vrefn 10
-Ibias vdd ibias 10u
-Rslow vdd slow 50
-
-* clock and input
-Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n '0.5*period-1n' {period})
-Rclk clk_s clk 50
-Vinp inp_s 0 sin(0.8 {amp} {fin})
-Rinp inp_s inp 50
-Vinn inn_s 0 sin(0.8 '-amp' {fin})
-Rinn inn_s inn 50
-
-Xdut vdd 0 inp inn vrefp vrefn ibias clk slow d0 d1 d2 d3 d4 d5 d6 phasmid_mod
-
-* output loads
-Xl0 d0 0 0 vddl vddl d0b sky130_fd_sc_hd__inv_1
-Xl1 d1 0 0 vddl vddl d1b sky130_fd_sc_hd__inv_1
-Xl2 d2 0 0 vddl vddl d2b sky130_fd_sc_hd__inv_1
-Xl3 d3 0 0 vddl vddl d3b sky130_fd_sc_hd__inv_1
-Xl4 d4 0 0 vddl vddl d4b sky130_fd_sc_hd__inv_1
-Xl5 d5 0 0 vddl vddl d5b sky130_fd_sc_hd__inv_1
-Xl6 d6 0 0 vddl vddl d6b sky130_fd_sc_hd__inv_1
-
-* KLU and trapezoidal integration: about 2.5 times faster than gear with the sparse solver
-.option method=trap klu
-.tran 31.25n {tstop}
-.save v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(vdd) v(vrefp) v(vrefn) i(vvdd) i(vrefp) i(vrefn)
-
-.control
-run
-rusage time
-let pdelivered = -v(vdd)*i(vvdd) - v(vrefp)*i(vrefp) - v(vrefn)*i(vrefn)
-meas tran pavg avg pdelivered from=32u to=1056u
-let power_mw = pavg*1e3
-echo "power_mw = $&power_mw"
-linearize v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
-wrdata thermo.txt v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
-.endc
+.param period=1u ncyc=1056 fin='5/(1024*period)' slow={vdd}
+.include tb/sine.inc
 .end

@@ -14,10 +14,10 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import sampler_thd  # noqa: E402
 
 PERIOD = 125e-9
-CYCLES = 13
+CYCLES = 2
 
 
-def tone(harmonics=(), count=1024, cycles=CYCLES, amplitude=0.891):
+def tone(harmonics=(), count=sampler_thd.SAMPLES, cycles=CYCLES, amplitude=0.891):
     """A coherent record: the fundamental plus (order, dBc) harmonics with unequal phases."""
     index = np.arange(count)
     values = amplitude * np.sin(2 * np.pi * cycles * index / count)
@@ -109,7 +109,7 @@ def test_missing_record_fails(tmp_path):
 
 
 def test_short_record_fails(tmp_path):
-    write(tmp_path, tone([(3, -80.0)])[:1000])
+    write(tmp_path, tone([(3, -80.0)])[:150])
     done = run_post(tmp_path)
     assert done.returncode != 0
     assert figure(done.stdout, "thd_dbc") is None
@@ -123,7 +123,7 @@ def test_empty_record_fails(tmp_path):
 def test_garbled_value_fails(tmp_path):
     path = write(tmp_path, tone([(3, -80.0)]))
     lines = path.read_text().splitlines()
-    lines[500] = lines[500].split()[0] + " -nan"
+    lines[100] = lines[100].split()[0] + " -nan"
     path.write_text("\n".join(lines) + "\n")
     done = run_post(tmp_path)
     assert done.returncode != 0
@@ -145,9 +145,9 @@ def test_uneven_sample_instants_fail(tmp_path):
 
 def test_incoherent_record_fails():
     with pytest.raises(sampler_thd.BadRecord):
-        sampler_thd.thd_dbc(tone(cycles=13.4))
+        sampler_thd.thd_dbc(tone(cycles=2.4))
 
 
 def test_silent_record_fails():
     with pytest.raises(sampler_thd.BadRecord):
-        sampler_thd.thd_dbc(np.zeros(1024))
+        sampler_thd.thd_dbc(np.zeros(sampler_thd.SAMPLES))

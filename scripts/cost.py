@@ -1,0 +1,51 @@
+"""CPU cost of each bench of the last sign-off run, from its run folders.
+
+Every simulation is one ngspice thread, so a run's seconds from its command file to its last log
+line are its CPU seconds while the machine is not oversubscribed (signoff runs one job a core)."""
+
+import argparse
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+
+def run_seconds(folder):
+    """Seconds from the run's command file to the newest log beside it."""
+    start = folder / "run.log.cmd"
+    logs = [path for path in folder.glob("*.log") if path.is_file()]
+    if not start.is_file() or not logs:
+        raise ValueError(f"{folder}: no run.log.cmd or log")
+    return max(path.stat().st_mtime for path in logs) - start.stat().st_mtime
+
+
+def bench_costs(build):
+    """{(configuration, bench): [seconds of each run]} for every run folder under build/signoff."""
+    costs = defaultdict(list)
+    for command in sorted(Path(build).glob("signoff/*/**/run.log.cmd")):
+        folder = command.parent
+        parts = folder.relative_to(Path(build) / "signoff").parts
+        if "spec" not in parts:
+            continue
+        configuration = parts[0]
+        bench = parts[parts.index("spec") + 1]
+        costs[(configuration, bench)].append(run_seconds(folder))
+    return costs
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--build", default="build", help="the build folder of the run")
+    options = parser.parse_args()
+    costs = bench_costs(options.build)
+    if not costs:
+        sys.exit(f"cost: no run folders under {options.build}/signoff")
+    total = 0.0
+    print(f"{'configuration':24} {'bench':18} {'runs':>5} {'CPU min':>9} {'longest min':>12}")
+    for (configuration, bench), seconds in sorted(costs.items(), key=lambda item: -sum(item[1])):
+        total += sum(seconds)
+        print(f"{configuration:24} {bench:18} {len(seconds):5d} {sum(seconds) / 60:9.1f} {max(seconds) / 60:12.1f}")
+    print(f"{'total':24} {'':18} {sum(len(s) for s in costs.values()):5d} {total / 60:9.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,110 @@
+"""DAC route coupling and virtual-ground balance of the extracted first integrator"""
+
+import sys
+from pathlib import Path
+
+NETLIST = "build/extracted/phasmid_int1.spice"
+SPREAD_LIMIT_FF = 0.05
+BALANCE_LIMIT_FF = 1.0
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class BadNetlist(Exception):
+    pass
+
+
+def value(word):
+    """A SPICE number in farads: 1.2e-15, 1.2f, 1.2fF"""
+    text = word.lower()
+    if text.endswith("ff"):
+        text = text[:-1]
+    try:
+        return float(text)
+    except ValueError:
+        pass
+    if text and text[-1] in SCALE:
+        try:
+            return float(text[:-1]) * SCALE[text[-1]]
+        except ValueError:
+            pass
+    raise BadNetlist(f"unreadable value {word!r}")
+
+
+def read(path):
+    """Capacitance between each pair of nets and the nets seen; net names are case-blind"""
+    path = Path(path)
+    if not path.is_file():
+        raise BadNetlist(f"{path} is missing")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BadNetlist(f"{path} is unreadable: {error}")
+    if not any(line.lower().startswith(".subckt") for line in text.splitlines()):
+        raise BadNetlist(f"{path} holds no subcircuit")
+    pair, nets = {}, set()
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].startswith("."):
+            continue
+        if words[0].upper().startswith("X"):
+            # a device or subcircuit: its nets up to the first parameter or model name
+            nets.update(w.lower() for w in words[1:] if "=" not in w)
+            continue
+        if not words[0].upper().startswith("C"):
+            continue
+        if len(words) < 4 or any("=" not in w for w in words[4:]):
+            raise BadNetlist(f"{path}:{number}: a capacitor is two nets and a value")
+        a, b = words[1].lower(), words[2].lower()
+        farads = value(words[3])
+        key = frozenset((a, b))
+        pair[key] = pair.get(key, 0.0) + farads
+        nets.update((a, b))
+    return pair, nets
+
+
+def figures(pair, nets):
+    """Each DAC bottom plate's coupling to its side's top plate, their spread, and the
+    difference of the virtual grounds' total capacitances, all in fF"""
+    needed = ["topp", "topn", "vgp", "vgn"] + [f"db{s}{k}" for s in "pn" for k in range(7)]
+    missing = [net for net in needed if net not in nets]
+    if missing:
+        raise BadNetlist("nets missing: " + " ".join(missing))
+    coupling = {}
+    for side in "pn":
+        for k in range(7):
+            net = f"db{side}{k}"
+            key = frozenset((net, "top" + side))
+            if key not in pair:
+                raise BadNetlist(f"no capacitance between {net} and top{side}")
+            coupling[net] = pair[key] * 1e15
+    total = {net: sum(c for key, c in pair.items() if net in key and len(key) == 2) * 1e15
+             for net in ("vgp", "vgn")}
+    return coupling, max(coupling.values()) - min(coupling.values()), total["vgp"] - total["vgn"]
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else NETLIST
+    try:
+        coupling, spread, balance = figures(*read(path))
+    except BadNetlist as error:
+        print(f"dac_coupling: {error}")
+        return 2
+    for net, c in sorted(coupling.items()):
+        print(f"{net}_topplate_ff = {c:.4f}")
+    worst_high = max(coupling, key=coupling.get)
+    worst_low = min(coupling, key=coupling.get)
+    print(f"dac_coupling_spread_ff = {spread:.4f}")
+    print(f"dac_coupling_highest: {worst_high}, lowest: {worst_low}")
+    print(f"vg_difference_ff = {balance:.4f}")
+    failed = False
+    if spread > SPREAD_LIMIT_FF:
+        print(f"dac_coupling: spread {spread:.4f} fF over the limit of {SPREAD_LIMIT_FF} fF")
+        failed = True
+    if abs(balance) > BALANCE_LIMIT_FF:
+        print(f"dac_coupling: VGP and VGN differ by {balance:.4f} fF, over {BALANCE_LIMIT_FF} fF")
+        failed = True
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,49 @@
+* couplings 3.80 to 3.83 fF a side: spread 0.03 fF; VGP 0.5 fF below VGN
+.subckt phasmid_int1 VDD VSS VGP VGN
+X0 topp dbp0 sky130_fd_pr__cap_mim_m3_1 l=9.6 w=9.6
+Cw1 dbp0 topp 3.80f
+Cw2 dbp0 VSS 20.1f
+X3 topp dbp1 sky130_fd_pr__cap_mim_m3_1 l=9.6 w=9.6
+Cw4 dbp1 topp 3.81f
+Cw5 dbp1 VSS 20.1f
+X6 topp dbp2 sky130_fd_pr__cap_mim_m3_1 l=9.6 w=9.6
+Cw7 dbp2 topp 3.82f
+Cw8 dbp2 VSS 20.1f
+X9 topp dbp3 sky130_fd_pr__cap_mim_m3_1 l=9.6 w=9.6
+Cw10 dbp3 topp 3.83f
+Cw11 dbp3 VSS 20.1f
+X12 topp dbp4 sky130_fd_pr__cap_mim_m3_1 l=9.6 w=9.6
+Cw13 dbp4 topp 3.80f
+Cw14 dbp4 VSS 20.1f
+X15 topp dbp5 sky130_fd_pr__cap_mim_m3_1 l=9.6 w=9.6
+Cw16 dbp5 topp 3.81f
+Cw17 dbp5 VSS 20.1f
+X18 topp dbp6 sky130_fd_pr__cap_mim_m3_1 l=9.6 w=9.6
+Cw19 dbp6 topp 3.82f
+Cw20 dbp6 VSS 20.1f
+X21 topn dbn0 sky130_fd_pr__cap_mim_m3_1 l=9.6 w=9.6
+Cw22 dbn0 topn 3.8e-15
+Cw23 dbn0 VSS 20.1f
+X24 topn dbn1 sky130_fd_pr__cap_mim_m3_1 l=9.6 w=9.6
+Cw25 dbn1 topn 3.81e-15
+Cw26 dbn1 VSS 20.1f
+X27 topn dbn2 sky130_fd_pr__cap_mim_m3_1 l=9.6 w=9.6
+Cw28 dbn2 topn 3.82e-15
+Cw29 dbn2 VSS 20.1f
+X30 topn dbn3 sky130_fd_pr__cap_mim_m3_1 l=9.6 w=9.6
+Cw31 dbn3 topn 3.83e-15
+Cw32 dbn3 VSS 20.1f
+X33 topn dbn4 sky130_fd_pr__cap_mim_m3_1 l=9.6 w=9.6
+Cw34 dbn4 topn 3.8e-15
+Cw35 dbn4 VSS 20.1f
+X36 topn dbn5 sky130_fd_pr__cap_mim_m3_1 l=9.6 w=9.6
+Cw37 dbn5 topn 3.81e-15
+Cw38 dbn5 VSS 20.1f
+X39 topn dbn6 sky130_fd_pr__cap_mim_m3_1 l=9.6 w=9.6
+Cw40 dbn6 topn 3.82e-15
+Cw41 dbn6 VSS 20.1f
+Cw42 VGP VSS 100f
+Cw43 VGN VSS 100.5f
+Cw44 VGP topp 12.5f
+Cw45 VGN topn 1.25e-14
+.ends

@@ -1,0 +1,1 @@
+Magic could not read the layout

@@ -1,0 +1,51 @@
+"""Tests of the DAC coupling check on small netlists with known answers."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def check(path):
+    run = subprocess.run([sys.executable, str(ROOT / "scripts" / "dac_coupling.py"), str(path)],
+                         capture_output=True, text=True, cwd=ROOT)
+    figures = {}
+    for line in run.stdout.splitlines():
+        name, _, number = line.partition(" = ")
+        if number:
+            figures[name] = float(number)
+    return run.returncode, figures, run.stdout
+
+
+def test_known_spread_passes():
+    code, figures, _ = check(CASES / "coupling_known.spice")
+    assert code == 0
+    assert figures["dac_coupling_spread_ff"] == pytest.approx(0.03, abs=1e-6)
+    assert figures["vg_difference_ff"] == pytest.approx(-0.5, abs=1e-6)
+    assert figures["dbn3_topplate_ff"] == pytest.approx(3.83, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, high, low", [("coupling_high_first", "dbp0", "dbn6"),
+                                             ("coupling_low_first", "dbn6", "dbp0")])
+def test_worst_pair_in_either_order(case, high, low):
+    code, figures, text = check(CASES / f"{case}.spice")
+    assert code == 1
+    assert figures["dac_coupling_spread_ff"] == pytest.approx(0.10, abs=1e-6)
+    assert f"highest: {high}, lowest: {low}" in text
+
+
+def test_virtual_ground_balance_fails():
+    code, figures, _ = check(CASES / "virtual_ground_unbalanced.spice")
+    assert code == 1
+    assert figures["vg_difference_ff"] == pytest.approx(1.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["net_missing", "value_garbled", "not_a_netlist", "absent"])
+def test_bad_input_fails(case):
+    code, figures, _ = check(CASES / f"{case}.spice")
+    assert code == 2
+    assert "dac_coupling_spread_ff" not in figures

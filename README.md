@@ -77,17 +77,17 @@ The figures are those of the last whole `signoff run` in a clean clone. The spec
 typical-corner sine (`sine_fast` at tt, schematic) is below, made by
 `python3 scripts/plot_spectrum.py` from that run's thermometer record.
 
-![Output spectrum, sine_fast at tt](docs/img/spectrum_tt.png)
+![Output spectrum, sine_fast at tt](doc/img/spectrum_tt.png)
 
 The DC transfer at tt (`dc_fast`, schematic, five inputs, each code averaged over 128 cycles)
 was plotted by `python3 scripts/plot_dc.py` from that run's `dc_means.csv`:
 
-![DC transfer, dc_fast at tt](docs/img/dc_tt.png)
+![DC transfer, dc_fast at tt](doc/img/dc_tt.png)
 
 At tt in fast mode the two OTAs take 1.00 mW (277 uA each, `ota_fast` prints `iota_ua`), the bias
 chain 51 uW, and the clock generator, comparators, ladder, DAC drivers and reference charge
 the remaining 0.09 mW of the 1.14 mW that `sine_fast` measures. The block figures at tt and the
-design review's tests are in `docs/review.md`.
+design review's tests are in `doc/review.md`.
 
 ## What you need
 
@@ -118,5 +118,5 @@ Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN 
 failure stands in `signoff/pending`, the list of what is not met or not built yet, with its
 reason and, for a missed row, its best figure.
 
-Design failures met on the way are kept in `docs/notes.md`. The design review's cases are in
-`doc/design_review.rst`, and the result of each test in `docs/review.md`.
+Design failures met on the way are kept in `doc/notes.md`. The design review's cases are in
+`doc/design_review.rst`, and the result of each test in `doc/review.md`.
