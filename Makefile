@@ -1,8 +1,9 @@
 # Phasmid
 PYTHON ?= python3
 CONFIG = signoff/phasmid.toml
+INT1 = signoff/phasmid_int1.toml
 
-.PHONY: setup sine check test layout signoff cost tables sine-slow-long sine-mismatch refs-first clean
+.PHONY: setup sine check test layout coupling signoff cost tables sine-slow-long sine-mismatch refs-first clean
 
 # Install the Python packages that the scripts and tests import
 setup:
@@ -12,8 +13,8 @@ setup:
 sine: setup
 	signoff sim $(CONFIG) sine_fast --corner tt
 
-# What CI runs: unit tests, the layout, then the whole sign-off
-check: setup test layout signoff
+# What CI runs: unit tests, the layout and its coupling check, then the whole sign-off
+check: setup test layout coupling signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -22,9 +23,15 @@ test:
 layout:
 	$(PYTHON) layout/phasmid_int1.py build/layout/phasmid_int1.gds
 
+# DAC bottom-plate coupling of the extracted first integrator
+coupling: layout
+	signoff extract $(INT1)
+	$(PYTHON) scripts/dac_coupling.py
+
 signoff:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run $(INT1)
 	signoff run $(CONFIG)
 
 # CPU minutes of each bench of the last sign-off run

@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before any circuit existed, by readers who had no part in it and worked
 concrete cases by hand and with an ideal loop model. A second reading of the plan and the
-specification added case C1. Every case below changed the design; none eased a limit. The
-result of each test is kept in ``doc/review.md``.
+specification added case C1. The first whole circuit was then reviewed on its netlists,
+benches and runs (cases R1 to R6), and the plan for the drawn integrator and the model once
+more (case P5 here; P1 to P4 concern the model and the output logic). Every case below
+changed the design; none eased a limit. The result of each test is kept in
+``doc/review.md``.
 
 .. list-table::
    :header-rows: 1
@@ -83,3 +86,54 @@ result of each test is kept in ``doc/review.md``.
      - High
      - SP is paired with RP and SN with RN, so each pair is balanced at its trip point.
      - ``comp_offset`` at the outermost tap pair, with the midpoint pair as a second figure.
+   * - R1
+     - A comparator output flipped or stood undecided outside its decision: in a run under
+       trapezoidal integration D2 fell 1.5 V in one 0.26 ns step as CLK fell, with the latch
+       inputs quiet and its enable ringing with alternating sign.
+     - High
+     - Every bench uses gear integration (``tb/modulator_options.inc``). The comparator was
+       redrawn with fewer devices, no gated preamplifier and a latch that holds between
+       strobes.
+     - ``comp_check`` at every corner: inputs 0, 10 uV and 1 mV from the trip point, no
+       undecided output, no wrong decision, no edge between decisions; the SNDR routine
+       refuses any record with an output between levels at a clock rise.
+   * - R2
+     - At ss_cold the code reached the DAC 5.2 ns after PH2's rise, while the settling benches
+       held the code static and did not see it.
+     - Medium
+     - The settling benches take the switching DAC bit from a comparator strobed by the
+       clock generator at 1 mV overdrive, so each corner's own decision time is inside the
+       settling figure.
+     - ``settle_fast`` and ``settle_slow`` at every corner; ``dc_fast`` and ``dc_slow`` print
+       ``decision_margin_ns`` at every corner.
+   * - R3
+     - CI cost about 500 CPU-minutes and did not land on two cores; a slow-mode cycle took
+       5.7 s, a ``comp_offset`` draw 2.2 CPU-minutes.
+     - High
+     - Gear with a looser truncation tolerance held to tight runs; fewer comparator devices;
+       ``comp_offset`` strobed from a bench edge; the sampler record cut to 160 samples.
+     - ``make cost`` from the final run's logs; the tight runs of ``doc/notes.md``.
+   * - R4
+     - The fast and slow benches were copies of each other.
+     - Low
+     - One body a family (``tb/sine.inc``, ``tb/startup.inc``, ``tb/settle.inc``,
+       ``tb/ota.inc``) and two short decks that set the mode.
+     - The decks.
+   * - R5
+     - The second integrator's OTA burnt the first one's current for a fifth of the load.
+     - Medium
+     - ``phasmid_ota`` takes a finger count; the second integrator's runs at a quarter.
+     - ``ota_fast``, ``ota_slow`` (both integrators) and the power rows.
+   * - R6
+     - Two documents folders.
+     - Low
+     - Everything under ``doc/``.
+     - The tree.
+   * - P5
+     - DAC matching stopped at the plates: a bottom-plate route crossing under a few top-plate
+       straps adds 0.15 fF a crossing, up to 10 sigma of a unit.
+     - High
+     - Every DAC bottom-plate route crosses the same straps; the extracted couplings are held
+       within 0.05 fF; the DAC units are measured in circuit on the extracted block.
+     - ``scripts/dac_coupling.py`` on the extracted netlist, and the layout fault
+       ``dac_route_under_top`` that it must catch.

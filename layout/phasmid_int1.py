@@ -541,14 +541,14 @@ def side_rows(y, s):
     """Bootstrapped input switch and the bottom- and top-plate switches of one side:
     s = -1 for P at the left edge, +1 for N at the right edge (its mirror image)"""
     n = (lambda net: net) if s < 0 else swap
-    nmos = [("n", 5, 0.15, 4, "SWP_G", alternate("INP", "BSP", 4), "l"),
-            ("n", 4, 0.15, 1, "SWP_G", ["INP", "SWP_BOT"], "l"),
-            ("n", 2, 0.15, 1, "SWP_PHB", ["VSS", "SWP_BOT"], "l"),
-            ("n", 2, 0.15, 1, "SWP_PHB", ["VSS", "SWP_GX"], "l"),
-            ("n", 2, 0.15, 1, "VDD", ["SWP_GX", "SWP_G"], "l"),
-            ("n", 1, 0.15, 1, "PH1D", ["SWP_BOT", "SWP_P"], "l"),
-            ("n", 1, 0.15, 1, "SWP_G", ["SWP_BOT", "SWP_P"], "l"),
-            ("n", 1, 0.15, 1, "PH1D", ["VSS", "SWP_PHB"], "l"),
+    nmos = [("n", 6, 0.18, 4, "SWP_G", alternate("INP", "BSP", 4), "l"),
+            ("n", 4.8, 0.18, 1, "SWP_G", ["INP", "SWP_BOT"], "l"),
+            ("n", 2.4, 0.18, 1, "SWP_PHB", ["VSS", "SWP_BOT"], "l"),
+            ("n", 2.4, 0.18, 1, "SWP_PHB", ["VSS", "SWP_GX"], "l"),
+            ("n", 2.4, 0.18, 1, "VDD", ["SWP_GX", "SWP_G"], "l"),
+            ("n", 1.2, 0.18, 1, "PH1D", ["SWP_BOT", "SWP_P"], "l"),
+            ("n", 1.2, 0.18, 1, "SWP_G", ["SWP_BOT", "SWP_P"], "l"),
+            ("n", 1.2, 0.18, 1, "PH1D", ["VSS", "SWP_PHB"], "l"),
             ("n", 5, 0.15, 4, "PH2D", alternate("VREFN", "BSP", 4), "l"),
             ("n", 5, 0.15, 2, "PH1", alternate("VCMI", "TOPP", 2), "l"),
             ("n", 5, 0.15, 4, "PH2", alternate("VGP", "TOPP", 4), "l")]

@@ -10,19 +10,19 @@ from pathlib import Path
 
 
 def run_seconds(folder):
-    """Seconds from the run's command file to the newest log beside it."""
-    start = folder / "run.log.cmd"
+    """Seconds from the run's first command file (deck or command bench) to its newest log."""
+    starts = [path for path in folder.glob("*.log.cmd") if path.is_file()]
     logs = [path for path in folder.glob("*.log") if path.is_file()]
-    if not start.is_file() or not logs:
-        raise ValueError(f"{folder}: no run.log.cmd or log")
-    return max(path.stat().st_mtime for path in logs) - start.stat().st_mtime
+    if not starts or not logs:
+        raise ValueError(f"{folder}: no command file or log")
+    return max(path.stat().st_mtime for path in logs) - min(path.stat().st_mtime for path in starts)
 
 
 def bench_costs(build):
     """{(configuration, bench): [seconds of each run]} for every run folder under build/signoff."""
     costs = defaultdict(list)
-    for command in sorted(Path(build).glob("signoff/*/**/run.log.cmd")):
-        folder = command.parent
+    folders = {command.parent for command in Path(build).glob("signoff/*/**/*.log.cmd")}
+    for folder in sorted(folders):
         parts = folder.relative_to(Path(build) / "signoff").parts
         if "spec" not in parts:
             continue
@@ -40,11 +40,11 @@ def main():
     if not costs:
         sys.exit(f"cost: no run folders under {options.build}/signoff")
     total = 0.0
-    print(f"{'configuration':24} {'bench':18} {'runs':>5} {'CPU min':>9} {'longest min':>12}")
+    print(f"{'configuration':28} {'bench':18} {'runs':>5} {'CPU min':>9} {'longest min':>12}")
     for (configuration, bench), seconds in sorted(costs.items(), key=lambda item: -sum(item[1])):
         total += sum(seconds)
-        print(f"{configuration:24} {bench:18} {len(seconds):5d} {sum(seconds) / 60:9.1f} {max(seconds) / 60:12.1f}")
-    print(f"{'total':24} {'':18} {sum(len(s) for s in costs.values()):5d} {total / 60:9.1f}")
+        print(f"{configuration:28} {bench:18} {len(seconds):5d} {sum(seconds) / 60:9.1f} {max(seconds) / 60:12.1f}")
+    print(f"{'total':28} {'':18} {sum(len(s) for s in costs.values()):5d} {total / 60:9.1f}")
 
 
 if __name__ == "__main__":

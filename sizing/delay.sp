@@ -8,21 +8,21 @@ VS1 IS1 0 PULSE(0 {vdd} 1n 0.1n 0.1n 6n 14n)
 VS5 IS5 0 PULSE(0 {vdd} 1n 0.5n 0.5n 6n 14n)
 
 * inv
-XINV_2_S1 VDD 0 IS1 O_INV_2_S1 phasmid_clkgen_inv wn=0.5 wp=1.2
+XINV_2_S1 VDD 0 IS1 O_INV_2_S1 phasmid_clkgen_inv wn=0.6 wp=1.2
 CINV_2_S1 O_INV_2_S1 0 2f
-XINV_2_S5 VDD 0 IS5 O_INV_2_S5 phasmid_clkgen_inv wn=0.5 wp=1.2
+XINV_2_S5 VDD 0 IS5 O_INV_2_S5 phasmid_clkgen_inv wn=0.6 wp=1.2
 CINV_2_S5 O_INV_2_S5 0 2f
-XINV_5_S1 VDD 0 IS1 O_INV_5_S1 phasmid_clkgen_inv wn=0.5 wp=1.2
+XINV_5_S1 VDD 0 IS1 O_INV_5_S1 phasmid_clkgen_inv wn=0.6 wp=1.2
 CINV_5_S1 O_INV_5_S1 0 5f
-XINV_5_S5 VDD 0 IS5 O_INV_5_S5 phasmid_clkgen_inv wn=0.5 wp=1.2
+XINV_5_S5 VDD 0 IS5 O_INV_5_S5 phasmid_clkgen_inv wn=0.6 wp=1.2
 CINV_5_S5 O_INV_5_S5 0 5f
-XINV_10_S1 VDD 0 IS1 O_INV_10_S1 phasmid_clkgen_inv wn=0.5 wp=1.2
+XINV_10_S1 VDD 0 IS1 O_INV_10_S1 phasmid_clkgen_inv wn=0.6 wp=1.2
 CINV_10_S1 O_INV_10_S1 0 10f
-XINV_10_S5 VDD 0 IS5 O_INV_10_S5 phasmid_clkgen_inv wn=0.5 wp=1.2
+XINV_10_S5 VDD 0 IS5 O_INV_10_S5 phasmid_clkgen_inv wn=0.6 wp=1.2
 CINV_10_S5 O_INV_10_S5 0 10f
-XINV_20_S1 VDD 0 IS1 O_INV_20_S1 phasmid_clkgen_inv wn=0.5 wp=1.2
+XINV_20_S1 VDD 0 IS1 O_INV_20_S1 phasmid_clkgen_inv wn=0.6 wp=1.2
 CINV_20_S1 O_INV_20_S1 0 20f
-XINV_20_S5 VDD 0 IS5 O_INV_20_S5 phasmid_clkgen_inv wn=0.5 wp=1.2
+XINV_20_S5 VDD 0 IS5 O_INV_20_S5 phasmid_clkgen_inv wn=0.6 wp=1.2
 CINV_20_S5 O_INV_20_S5 0 20f
 
 * nand
@@ -90,31 +90,31 @@ XDLY125_10_S5 VDD 0 IS5 O_DLY125_10_S5 phasmid_clkgen_inv wn=0.42 wp=0.42 l=1.25
 CDLY125_10_S5 O_DLY125_10_S5 0 10f
 
 * pre
-XPRE_30_S1 VDD 0 IS1 O_PRE_30_S1 phasmid_clkgen_inv wn=3.5 wp=8.5
+XPRE_30_S1 VDD 0 IS1 O_PRE_30_S1 phasmid_clkgen_inv wn=4.2 wp=8.5
 CPRE_30_S1 O_PRE_30_S1 0 30f
-XPRE_30_S5 VDD 0 IS5 O_PRE_30_S5 phasmid_clkgen_inv wn=3.5 wp=8.5
+XPRE_30_S5 VDD 0 IS5 O_PRE_30_S5 phasmid_clkgen_inv wn=4.2 wp=8.5
 CPRE_30_S5 O_PRE_30_S5 0 30f
-XPRE_60_S1 VDD 0 IS1 O_PRE_60_S1 phasmid_clkgen_inv wn=3.5 wp=8.5
+XPRE_60_S1 VDD 0 IS1 O_PRE_60_S1 phasmid_clkgen_inv wn=4.2 wp=8.5
 CPRE_60_S1 O_PRE_60_S1 0 60f
-XPRE_60_S5 VDD 0 IS5 O_PRE_60_S5 phasmid_clkgen_inv wn=3.5 wp=8.5
+XPRE_60_S5 VDD 0 IS5 O_PRE_60_S5 phasmid_clkgen_inv wn=4.2 wp=8.5
 CPRE_60_S5 O_PRE_60_S5 0 60f
-XPRE_120_S1 VDD 0 IS1 O_PRE_120_S1 phasmid_clkgen_inv wn=3.5 wp=8.5
+XPRE_120_S1 VDD 0 IS1 O_PRE_120_S1 phasmid_clkgen_inv wn=4.2 wp=8.5
 CPRE_120_S1 O_PRE_120_S1 0 120f
-XPRE_120_S5 VDD 0 IS5 O_PRE_120_S5 phasmid_clkgen_inv wn=3.5 wp=8.5
+XPRE_120_S5 VDD 0 IS5 O_PRE_120_S5 phasmid_clkgen_inv wn=4.2 wp=8.5
 CPRE_120_S5 O_PRE_120_S5 0 120f
 
 * drv
-XDRV_300_S1 VDD 0 IS1 O_DRV_300_S1 phasmid_clkgen_inv wn=10 wp=25
+XDRV_300_S1 VDD 0 IS1 O_DRV_300_S1 phasmid_clkgen_inv wn=12 wp=25
 CDRV_300_S1 O_DRV_300_S1 0 300f
-XDRV_300_S5 VDD 0 IS5 O_DRV_300_S5 phasmid_clkgen_inv wn=10 wp=25
+XDRV_300_S5 VDD 0 IS5 O_DRV_300_S5 phasmid_clkgen_inv wn=12 wp=25
 CDRV_300_S5 O_DRV_300_S5 0 300f
-XDRV_1000_S1 VDD 0 IS1 O_DRV_1000_S1 phasmid_clkgen_inv wn=10 wp=25
+XDRV_1000_S1 VDD 0 IS1 O_DRV_1000_S1 phasmid_clkgen_inv wn=12 wp=25
 CDRV_1000_S1 O_DRV_1000_S1 0 1000f
-XDRV_1000_S5 VDD 0 IS5 O_DRV_1000_S5 phasmid_clkgen_inv wn=10 wp=25
+XDRV_1000_S5 VDD 0 IS5 O_DRV_1000_S5 phasmid_clkgen_inv wn=12 wp=25
 CDRV_1000_S5 O_DRV_1000_S5 0 1000f
-XDRV_2000_S1 VDD 0 IS1 O_DRV_2000_S1 phasmid_clkgen_inv wn=10 wp=25
+XDRV_2000_S1 VDD 0 IS1 O_DRV_2000_S1 phasmid_clkgen_inv wn=12 wp=25
 CDRV_2000_S1 O_DRV_2000_S1 0 2000f
-XDRV_2000_S5 VDD 0 IS5 O_DRV_2000_S5 phasmid_clkgen_inv wn=10 wp=25
+XDRV_2000_S5 VDD 0 IS5 O_DRV_2000_S5 phasmid_clkgen_inv wn=12 wp=25
 CDRV_2000_S5 O_DRV_2000_S5 0 2000f
 
 .control

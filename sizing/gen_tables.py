@@ -24,13 +24,13 @@ DEVICES = {"a": "nfet_01v8", "b": "nfet_01v8_lvt", "c": "pfet_01v8", "d": "pfet_
 
 # cell name in delay.sp, what it is in ip/phasmid_clkgen.spice
 CELLS = {
-    "inv": "inverter wn 0.5 wp 1.2 (first stages, input buffer, core)",
-    "nand": "nand2 wn 1 wp 1.2, input A (B high)",
-    "nor": "nor2 wn 0.5 wp 2.4, input A (B low)",
+    "inv": "inverter wn 0.6 wp 1.2 (first stages, input buffer, core)",
+    "nand": "nand2 wn 1.2 wp 1.2, input A (B high)",
+    "nor": "nor2 wn 0.6 wp 2.4, input A (B low)",
     "dly1": "delay inverter 0.42/0.42 at l 1 (non-overlap)",
     "dly125": "delay inverter 0.42/0.42 at l 1.25 (falling-edge delay)",
-    "pre": "predriver inverter wn 3.5 wp 8.5",
-    "drv": "phase driver inverter wn 10 wp 25",
+    "pre": "predriver inverter wn 4.2 wp 8.5",
+    "drv": "phase driver inverter wn 12 wp 25",
 }
 
 

@@ -20,27 +20,30 @@ Vslow slows 0 {slow}
 Rslow slows slow 50
 Xb vdd 0 ib slow vbn vbnc vbp vbpc vbcm phasmid_bias
 
-* clock: four cycles, then the step's PH2 (the low phase after the fourth rise) ten times longer
-Vclk clks 0 pwl(0 0 {0.5*period} 0 {0.5*period+1n} {vdd} {period} {vdd} {period+1n} 0
-+ {1.5*period} 0 {1.5*period+1n} {vdd} {2*period} {vdd} {2*period+1n} 0
-+ {2.5*period} 0 {2.5*period+1n} {vdd} {3*period} {vdd} {3*period+1n} 0
-+ {3.5*period} 0 {3.5*period+1n} {vdd} {4*period} {vdd} {4*period+1n} 0
-+ {9*period} 0 {9*period+1n} {vdd})
+* clock: high first, so that a strobe sets the code before the first PH2; four cycles, then the
+* step's PH2 (the low phase after the fifth rise) ten times longer
+Vclk clks 0 pwl(0 {vdd} {0.5*period} {vdd} {0.5*period+1n} 0
++ {period} 0 {period+1n} {vdd} {1.5*period} {vdd} {1.5*period+1n} 0
++ {2*period} 0 {2*period+1n} {vdd} {2.5*period} {vdd} {2.5*period+1n} 0
++ {3*period} 0 {3*period+1n} {vdd} {3.5*period} {vdd} {3.5*period+1n} 0
++ {4*period} 0 {4*period+1n} {vdd} {4.5*period} {vdd} {4.5*period+1n} 0
++ {9.5*period} 0 {9.5*period+1n} {vdd})
 Rclk clks clk 50
 
 * input: u = -1/7 V against code 3 while warming up, then +0.696 V against code 4, a 0.553 V step
-Vinp inps 0 pwl(0 0.728571 {3.25*period} 0.728571 {3.25*period+1n} 1.148)
-Vinn inns 0 pwl(0 0.871429 {3.25*period} 0.871429 {3.25*period+1n} 0.452)
+Vinp inps 0 pwl(0 0.728571 {3.75*period} 0.728571 {3.75*period+1n} 1.148)
+Vinn inns 0 pwl(0 0.871429 {3.75*period} 0.871429 {3.75*period+1n} 0.452)
 Rinp inps inp 50
 Rinn inns inn 50
 
-* code: D0..D2 high, D4..D6 low; D3 from a comparator whose input crosses to +1 mV with the
-* input step, so the DAC follows a decision as late as this corner makes one
+* code: D0..D2 high, D4..D6 low; D3 from a comparator whose input steps from -3 mV to +3 mV
+* with the input, so the DAC follows a decision as late as this corner makes one near its
+* threshold (3 mV clears the comparator's own offset at every corner)
 Vdh dhs 0 {vdd}
 Rdh dhs dh 50
 Rdl 0 dl 50
-Vcp cps 0 pwl(0 0.7995 {3.25*period} 0.7995 {3.25*period+1n} 0.8005)
-Vcn cns 0 pwl(0 0.8005 {3.25*period} 0.8005 {3.25*period+1n} 0.7995)
+Vcp cps 0 pwl(0 0.7985 {3.75*period} 0.7985 {3.75*period+1n} 0.8015)
+Vcn cns 0 pwl(0 0.8015 {3.75*period} 0.8015 {3.75*period+1n} 0.7985)
 Rcp cps cp 50
 Rcn cns cn 50
 Xd3 vdd 0 cp cn vcmo vcmo ck d3 d3b phasmid_comp
@@ -81,12 +84,9 @@ Lc2 sc2 cm2 1e6
 
 .nodeset v(x1p)=0.8 v(x1n)=0.8 v(x2p)=0.8 v(x2n)=0.8
 .nodeset v(g1p)=0.3 v(g1n)=0.3 v(g2p)=0.3 v(g2n)=0.3
-* The operating point is taken in PH2 with no strobe yet, so the code's comparator is told to
-* start low, as it is before the step, rather than settle wherever the solver leaves it.
-.nodeset v(d3)=0
-.csparam tstop={9*period+11n}
+.csparam tstop={9.5*period+11n}
 .csparam tstep={tstep}
-.csparam tcheck={8*period}
+.csparam tcheck={9*period}
 
 .control
 save v(x1p) v(x1n) v(ph2) v(d3) v(vdd)

@@ -57,3 +57,46 @@ settling 41.7 ns (limit 55 ns).
 The first clock generator gave 1.26 ns of non-overlap at tt, heading under 1 ns at ff_cold. The
 delay inverters were lengthened to L = 1 um for the non-overlap and 1.25 um for the PH1D delay:
 1.75 ns at tt and 1.22 ns at ff_cold.
+
+## Trapezoidal integration flipped a held latch
+In `dc_fast` at tt a comparator output fell from 1.8 V to 0.27 V in one 0.26 ns step as the
+bench clock fell, while the latch's own inputs were quiet and the preamplifier enable rang
+with alternating sign. Trapezoidal integration rings on stiff nodes; the same 190 cycles under
+gear showed no such edge. Every bench now includes `tb/modulator_options.inc` or the
+configuration's gear setting, and no deck selects trapezoidal integration.
+
+## Gear at default tolerances cost 4.7 s a cycle
+Under gear with KLU a fast-mode cycle at tt took 240 accepted and 84 rejected time points at
+8 Newton iterations a point. Raising the truncation tolerance from 7 to 50 and the charge floor
+from 1e-14 to 1e-13 C cut that to 65 and 3 points a cycle (40-cycle runs at tt, eight
+simulations at once: 1.15 s a cycle against 4.7 s). A switched-capacitor circuit keeps its
+charge whatever the step, so the settled values do not move; the tight runs that this setting
+is held to are recorded below.
+
+## Sampler read at the wrong instant once int1 carried it
+With the sampler bench driving the whole first integrator, the record taken as PH1D starts to
+fall read -81.6 dBc at tt. The top plate then already floats on Cs1 and the seven DAC units,
+so the voltage across Cs1 follows the input by half while the top-plate charge is frozen. The
+record is now taken where PH1 falls through half the supply, as the top-plate switch opens:
+-129.5 dBc at tt with default tolerances, -138.9 dBc with the modulator's options.
+
+## Settling bench started from an undefined code
+On the extracted int1 the settling bench first failed its band at tt: the operating point,
+taken in PH2 before any strobe, left the code comparator's output high, so the integrator
+started 0.28 V off and the step ran into the output swing. The bench clock now starts high, so
+a strobe sets the code before the first integration. The code comparator's input was also
+raised from 1 mV to 3 mV, because 1 mV did not clear its own offset at ss_cold and the code did
+not change for the step.
+
+## Extracted int1 settles slower than the schematic
+The extracted block carries 284 fF on each top-plate net, 260 fF on each virtual ground and
+185-215 fF on the integration capacitors' output plates, against the 10-30 fF of the wire-load
+estimates. tau rose from 4.09 ns to 5.72 ns at tt and to 7.10 ns at ss_hot, where
+`settle_fast` reads 50.7 ns against 55 ns (ss_cold 40.6 ns).
+
+## Layout: supply short, DAC coupling spread, virtual-ground coupling
+The first LVS found VDD and VSS shorted where the side rows' VSS rail and the centre rows' VDD
+rail met the buses at one height; the side rows now start higher. The metal-4 top-plate
+contact over each MIM unit was counted in extraction and spread the fourteen DAC couplings by
+0.067 fF; insetting it 2.4 um brought the spread to 0.025 fF. The two virtual-ground straps ran
+side by side and coupled 31 fF; a grounded strap between them brought that to 2.6 fF.
