@@ -100,3 +100,14 @@ rail met the buses at one height; the side rows now start higher. The metal-4 to
 contact over each MIM unit was counted in extraction and spread the fourteen DAC couplings by
 0.067 fF; insetting it 2.4 um brought the spread to 0.025 fF. The two virtual-ground straps ran
 side by side and coupled 31 fF; a grounded strap between them brought that to 2.6 fF.
+
+## ff_cold cost five times tt: minimum-length nfets
+At ff_cold a modulator cycle took about six times the CPU of tt (184 accepted points a cycle at
+22 Newton iterations a point, against 65 at 8). The clock generator alone showed it: 72,000
+iterations for 32 cycles against 11,000 at tt, with six to eight Newton failures an edge, each
+100 to 200 iterations before the step was cut. It follows the kit's ff model at -40 C for an
+nfet at L 0.15 and vanishes between L 0.16 and 0.17; no option (rshunt, cshunt, gmin, vntol,
+abstol, pivoting, the solver) and no change of edge rate moved it. The clock generator's and the
+bootstrapped switch's nfets moved to L 0.18 and 1.2 times the width, which keeps their drive:
+the clock generator at ff_cold then took 13,000 iterations, and the whole modulator 1,545 time
+points and 21,900 iterations for 16 cycles against 3,287 and 69,600 (scratch runs, 16 cycles).
