@@ -8,7 +8,7 @@ import numpy as np
 
 RECORD = "sampler_record.txt"
 OPEN_RECORD = "sampler_open.txt"
-SAMPLES = 160
+SAMPLES = 80
 CLOCK_PERIOD = 125e-9
 HARMONICS = range(2, 10)
 
@@ -54,7 +54,8 @@ def thd_dbc(values):
         raise BadRecord("the record holds no tone")
 
     # refuse a record that is not coherent: its tone leaks into the neighbouring bins
-    neighbours = spectrum[max(fundamental - 1, 1)] + spectrum[min(fundamental + 1, count // 2)]
+    beside = [index for index in (fundamental - 1, fundamental + 1) if 1 <= index <= count // 2]
+    neighbours = sum(spectrum[index] for index in beside)
     if neighbours > 1e-6 * spectrum[fundamental]:
         raise BadRecord(f"the tone in bin {fundamental} is not coherent with the record")
 

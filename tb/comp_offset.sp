@@ -1,7 +1,6 @@
 * comp_offset: comparator offset at the outer and middle taps, and delay
 
 .param cm='(vrefp+vrefn)/2' thra='(vrefp-vrefn)*12/84' thrb=0 big=0.04
-.param xar=0 xaf=0 xbr=0 xbf=0
 
 * supplies and references
 Vvdd vdd_s 0 {vdd}
@@ -12,14 +11,10 @@ Rrefp refp_s vrefp 10
 Vrefn refn_s 0 {vrefn}
 Rrefn refn_s vrefn 10
 
-* clock, 8 MHz: strobes near 74, 199, 324 and 449 ns
-Vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
-Rclk clk_s clk 50
-Xclk vdd 0 clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db ck phasmid_clkgen
-Cph1 ph1 0 1p
-Cph2 ph2 0 1p
-Cph1d ph1d 0 1p
-Cph2d ph2d 0 1p
+* strobe, 8 MHz, through 50 Ohm: rises at 65, 190, 315 and 440 ns as PH1 falls, falls as PH1
+* rises and the summing node takes its next value
+Vck ck_s 0 pulse(0 {vdd} 65n 0.2n 0.2n 69.6n 125n)
+Rck ck_s ck 50
 * strobe inputs of the other five comparators and the wire
 Cck ck 0 50f
 
@@ -27,17 +22,27 @@ Cck ck 0 50f
 Xlad vrefp vrefn 0 r1p r1n r2p r2n r3p r3n r4p r4n r5p r5n r6p r6n r7p r7n vcmo phasmid_ladder
 
 * inputs to comparator A (outer taps) and B (middle taps)
-* Each run strobes a large negative input, the rising test value, a large positive input and
-* the falling test value, so that one run serves four bisections. Values change 20 ns after
-* each strobe.
-Vspa spa_s 0 pwl(0 {cm+(thra-big)/2} 94n {cm+(thra-big)/2} 95n {cm+(thra+xar)/2}
-+ 219n {cm+(thra+xar)/2} 220n {cm+(thra+big)/2} 344n {cm+(thra+big)/2} 345n {cm+(thra+xaf)/2})
-Vsna sna_s 0 pwl(0 {cm-(thra-big)/2} 94n {cm-(thra-big)/2} 95n {cm-(thra+xar)/2}
-+ 219n {cm-(thra+xar)/2} 220n {cm-(thra+big)/2} 344n {cm-(thra+big)/2} 345n {cm-(thra+xaf)/2})
-Vspb spb_s 0 pwl(0 {cm+(thrb-big)/2} 94n {cm+(thrb-big)/2} 95n {cm+(thrb+xbr)/2}
-+ 219n {cm+(thrb+xbr)/2} 220n {cm+(thrb+big)/2} 344n {cm+(thrb+big)/2} 345n {cm+(thrb+xbf)/2})
-Vsnb snb_s 0 pwl(0 {cm-(thrb-big)/2} 94n {cm-(thrb-big)/2} 95n {cm-(thrb+xbr)/2}
-+ 219n {cm-(thrb+xbr)/2} 220n {cm-(thrb+big)/2} 344n {cm-(thrb+big)/2} 345n {cm-(thrb+xbf)/2})
+* As on the summing node, each input is reset to the midpoint from 4 ns after a strobe (PH2)
+* and takes the next value 55 ns before the next strobe (PH1). A run strobes a large negative
+* input, the rising test value, a large positive input and the falling test value, so that
+* one run serves four bisections. The test values are DC sources gated by two windows: a
+* bisection step alters a source and does not read the circuit again.
+Vwr wr 0 pwl(0 0 135n 0 136n 1 194n 1 195n 0)
+Vwf wf 0 pwl(0 0 385n 0 386n 1 444n 1 445n 0)
+Vxar xar 0 0
+Vxaf xaf 0 0
+Vxbr xbr 0 0
+Vxbf xbf 0 0
+Vpa pa 0 pwl(0 {cm+(thra-big)/2} 69n {cm+(thra-big)/2} 70n {cm} 135n {cm} 136n {cm+(thra)/2}
++ 194n {cm+(thra)/2} 195n {cm} 260n {cm} 261n {cm+(thra+big)/2}
++ 319n {cm+(thra+big)/2} 320n {cm} 385n {cm} 386n {cm+(thra)/2} 444n {cm+(thra)/2} 445n {cm})
+Vpb pb 0 pwl(0 {cm+(thrb-big)/2} 69n {cm+(thrb-big)/2} 70n {cm} 135n {cm} 136n {cm+(thrb)/2}
++ 194n {cm+(thrb)/2} 195n {cm} 260n {cm} 261n {cm+(thrb+big)/2}
++ 319n {cm+(thrb+big)/2} 320n {cm} 385n {cm} 386n {cm+(thrb)/2} 444n {cm+(thrb)/2} 445n {cm})
+Bspa spa_s 0 v=v(pa)+0.5*(v(xar)*v(wr)+v(xaf)*v(wf))
+Bsna sna_s 0 v={2*cm}-v(pa)-0.5*(v(xar)*v(wr)+v(xaf)*v(wf))
+Bspb spb_s 0 v=v(pb)+0.5*(v(xbr)*v(wr)+v(xbf)*v(wf))
+Bsnb snb_s 0 v={2*cm}-v(pb)-0.5*(v(xbr)*v(wr)+v(xbf)*v(wf))
 Rspa spa_s spa 50
 Rsna sna_s sna 50
 Rspb spb_s spb 50
@@ -47,15 +52,14 @@ Rsnb snb_s snb 50
 Xca vdd 0 spa sna r7p r7n ck qa qba phasmid_comp
 Xcb vdd 0 spb snb r4p r4n ck qb qbb phasmid_comp
 
-* loads: two nand inputs and a kit inverter on each output
+* loads of each D: the gates in the first integrator, its wire and a kit inverter
 Cqa qa 0 10f
-Cqba qba 0 10f
 Cqb qb 0 10f
-Cqbb qbb 0 10f
 Xla qa 0 0 vddl vddl qai sky130_fd_sc_hd__inv_1
-Xlba qba 0 0 vddl vddl qbai sky130_fd_sc_hd__inv_1
 Xlb qb 0 0 vddl vddl qbi sky130_fd_sc_hd__inv_1
-Xlbb qbb 0 0 vddl vddl qbbi sky130_fd_sc_hd__inv_1
+
+* The default tolerance moves the trip point by millivolts, 1e-4 by tens of microvolts.
+.option reltol=1e-4
 
 .control
 save v(ck) v(qa) v(qb) v(r7p) v(r7n) v(r4p) v(r4n) v(vdd_s) v(refp_s) v(refn_s)
@@ -72,8 +76,8 @@ set hbf = 0.03
 set bad = 0
 set step = 0
 
-* bisect the four trip points; the test value is the middle of each interval
-while $step < 9
+* bisect the four trip points to 0.23 mV; the test value is the middle of each interval
+while $step < 8
   let mar = ($lar+$har)/2
   let maf = ($laf+$haf)/2
   let mbr = ($lbr+$hbr)/2
@@ -82,23 +86,21 @@ while $step < 9
   set maf = "$&maf"
   set mbr = "$&mbr"
   set mbf = "$&mbf"
-  alterparam xar = $mar
-  alterparam xaf = $maf
-  alterparam xbr = $mbr
-  alterparam xbf = $mbf
-  reset
-  tran 1n 520n
-* latch states read on a 1 ns grid
-  linearize v(qa) v(qb) v(r7p) v(r7n) v(r4p) v(r4n) v(vdd_s) v(refp_s) v(refn_s)
+  alter vxar dc = $mar
+  alter vxaf dc = $maf
+  alter vxbr dc = $mbr
+  alter vxbf dc = $mbf
+  tran 0.5n 505n 0 4n
+* latch states 60 ns after each strobe
   let half = 0.5*v(vdd_s)[0]
-  let qa1 = v(qa)[134]
-  let qa2 = v(qa)[259]
-  let qa3 = v(qa)[384]
-  let qa4 = v(qa)[509]
-  let qb1 = v(qb)[134]
-  let qb2 = v(qb)[259]
-  let qb3 = v(qb)[384]
-  let qb4 = v(qb)[509]
+  meas tran qa1 find v(qa) at=125n
+  meas tran qa2 find v(qa) at=250n
+  meas tran qa3 find v(qa) at=375n
+  meas tran qa4 find v(qa) at=500n
+  meas tran qb1 find v(qb) at=125n
+  meas tran qb2 find v(qb) at=250n
+  meas tran qb3 find v(qb) at=375n
+  meas tran qb4 find v(qb) at=500n
 * the large inputs must set each latch low and then high
   let nbad = (qa1 gt half) + (qb1 gt half) + (qa3 lt half) + (qb3 lt half)
   let nbad = nbad + $bad
@@ -143,8 +145,8 @@ set trbf = "$&trbf"
 * taps as the comparators saw them, before the rising test strobe
 let tapda = v(r7p)-v(r7n)
 let tapdb = v(r4p)-v(r4n)
-let tapa = mean(tapda[190,198])
-let tapb = mean(tapdb[190,198])
+meas tran tapa avg tapda from=180n to=189n
+meas tran tapb avg tapdb from=180n to=189n
 let thranom = (v(refp_s)[0]-v(refn_s)[0])*12/84
 set tapa = "$&tapa"
 set tapb = "$&tapb"
@@ -159,25 +161,18 @@ set dar = "$&dar"
 set daf = "$&daf"
 set dbr = "$&dbr"
 set dbf = "$&dbf"
-alterparam xar = $dar
-alterparam xaf = $daf
-alterparam xbr = $dbr
-alterparam xbf = $dbf
-reset
-tran 0.05n 520n
+alter vxar dc = $dar
+alter vxaf dc = $daf
+alter vxbr dc = $dbr
+alter vxbf dc = $dbf
+tran 0.5n 505n 0 4n
 let half = 0.5*v(vdd_s)[0]
-let tck2 = 0
-let tck4 = 0
-let tar = 0
-let taf = 0
-let tbr = 0
-let tbf = 0
 meas tran tck2 when v(ck)=half rise=2
 meas tran tck4 when v(ck)=half rise=4
-meas tran tar when v(qa)=half rise=1 from=150n to=300n
-meas tran taf when v(qa)=half fall=1 from=400n to=520n
-meas tran tbr when v(qb)=half rise=1 from=150n to=300n
-meas tran tbf when v(qb)=half fall=1 from=400n to=520n
+meas tran tar when v(qa)=half rise=1 from=150n to=250n
+meas tran taf when v(qa)=half fall=1 from=400n to=500n
+meas tran tbr when v(qb)=half rise=1 from=150n to=250n
+meas tran tbf when v(qb)=half fall=1 from=400n to=500n
 let dl = vector(4)
 let dl[0] = tar - tck2
 let dl[1] = taf - tck4

@@ -18,7 +18,7 @@ Rclk clks clk 50
 Xb vdd 0 ib slow vbn vbnc vbp vbpc vbcm phasmid_bias
 Xck vdd 0 clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db ck phasmid_clkgen
 
-* -1 dBFS input, two cycles in 160 clocks
+* -1 dBFS input, one cycle in 80 clocks
 Vinp inps 0 sin(0.8 0.4455 100k)
 Vinn inns 0 sin(0.8 -0.4455 100k)
 Rinp inps inp 50
@@ -48,7 +48,7 @@ Cwx1n outn 0 0.2p
 
 .control
 save v(vdd) v(ph1) v(ph1d) v(xi1.topp) v(xi1.bsp) v(xi1.topn) v(xi1.bsn)
-tran 5n 21.2u
+tran 5n 11.2u
 rusage all
 
 * sample instants, after 8 warm-up cycles
@@ -61,8 +61,8 @@ let low = 0.1*v(vdd)[0]
 meas tran tfrozen when v(ph1)=$&half fall=9
 meas tran topen when v(ph1d)=$&low fall=9
 let vd = v(xi1.bsp) - v(xi1.topp) - v(xi1.bsn) + v(xi1.topn)
-let frozen = tfrozen + 125n*vector(160)
-let released = topen + 125n*vector(160)
+let frozen = tfrozen + 125n*vector(80)
+let released = topen + 125n*vector(80)
 set tranplot = $curplot
 
 setplot new
@@ -76,6 +76,6 @@ let instant = {$tranplot}.released
 setscale instant
 let vopen = interpolate({$tranplot}.vd)
 wrdata sampler_open.txt vopen
-echo "sampler: two records of 160 samples written"
+echo "sampler: two records of 80 samples written"
 .endc
 .end

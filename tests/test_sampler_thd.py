@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import sampler_thd  # noqa: E402
 
 PERIOD = 125e-9
-CYCLES = 2
+CYCLES = 1
 
 
 def tone(harmonics=(), count=sampler_thd.SAMPLES, cycles=CYCLES, amplitude=0.891):
@@ -109,7 +109,7 @@ def test_missing_record_fails(tmp_path):
 
 
 def test_short_record_fails(tmp_path):
-    write(tmp_path, tone([(3, -80.0)])[:150])
+    write(tmp_path, tone([(3, -80.0)])[:75])
     done = run_post(tmp_path)
     assert done.returncode != 0
     assert figure(done.stdout, "thd_dbc") is None
@@ -123,7 +123,7 @@ def test_empty_record_fails(tmp_path):
 def test_garbled_value_fails(tmp_path):
     path = write(tmp_path, tone([(3, -80.0)]))
     lines = path.read_text().splitlines()
-    lines[100] = lines[100].split()[0] + " -nan"
+    lines[40] = lines[40].split()[0] + " -nan"
     path.write_text("\n".join(lines) + "\n")
     done = run_post(tmp_path)
     assert done.returncode != 0
@@ -145,7 +145,7 @@ def test_uneven_sample_instants_fail(tmp_path):
 
 def test_incoherent_record_fails():
     with pytest.raises(sampler_thd.BadRecord):
-        sampler_thd.thd_dbc(tone(cycles=2.4))
+        sampler_thd.thd_dbc(tone(cycles=1.4))
 
 
 def test_silent_record_fails():
