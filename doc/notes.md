@@ -111,3 +111,29 @@ abstol, pivoting, the solver) and no change of edge rate moved it. The clock gen
 bootstrapped switch's nfets moved to L 0.18 and 1.2 times the width, which keeps their drive:
 the clock generator at ff_cold then took 13,000 iterations, and the whole modulator 1,545 time
 points and 21,900 iterations for 16 cycles against 3,287 and 69,600 (scratch runs, 16 cycles).
+
+## Comparator: kickback without cascodes
+The first cut of the new comparator had no cascodes between the input pairs and the load
+resistors. X and Y dip about 0.5 V at the strobe, and that reached the inputs through the input
+devices' gate-drain capacitance: 3 to 7 mV of kickback on the floating summing node at ff_cold,
+and 28 to 31 fF of input capacitance. Cascodes with their gates on VDD brought the kickback to
+0.04-0.55 mV and the input to 25 fF, the old cell's value, so the ladder's taps stand.
+
+## Comparator: trip point moved with the time step
+With reltol 1e-3 the bisected trip point moved by 1 to 2 mV with the time step, because the
+decision rests on a few millivolts riding on a 1.2 V common mode. The comparator benches run at
+reltol 1e-4, and `comp_check` at 1e-5 for its last bisection steps.
+
+## Comparator: latches flipped under the modulator's long steps
+With the modulator's options (trtol 50) the first cut of the new comparator gave 12 stray D
+edges in 40 cycles at tt and 55 at ss_cold: set-reset latches flipped at CK's fall, and one
+StrongARM sat at mid level (OA = OB = 0.74 V) through PH2 because a time step was far longer
+than the latch's regeneration. The same run at default tolerance was clean. Resetting P1 and P2
+as well, doubling the output reset devices and cutting the StrongARM inputs to 1 um2 removed
+every stray edge at all four corners (40-cycle runs); at 2 um2 they came back, and at 0.5 um2
+the middle-tap offset reached 5 mV.
+
+## comp_offset cost 53 s a draw
+The old bench drove the comparator through the clock generator with fine time steps and read
+the netlist again at every bisection step. The strobe now comes from a 50 Ohm bench edge and
+each bisection step alters sources only: 4 to 5 s of CPU a draw.
