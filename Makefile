@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG = signoff/phasmid.toml
 INT1 = signoff/phasmid_int1.toml
 
-.PHONY: setup sine check test layout coupling signoff cost tables sine-slow-long sine-mismatch refs-first clean
+.PHONY: setup sine check test layout coupling signoff cost tables sine-slow-long sine-mismatch refs-first crossings clean
 
 # Install the Python packages that the scripts and tests import
 setup:
@@ -55,3 +55,8 @@ sine-mismatch: setup
 
 refs-first: setup
 	signoff sim $(CONFIG) refs_first --corner tt
+
+# Each block's shortest bench at the corners that cross the specification's (doc/crossings.md)
+crossings: setup
+	$(PYTHON) scripts/crossings.py run
+	$(PYTHON) scripts/crossings.py table

@@ -20,14 +20,19 @@ the first integrator and also goes straight to the quantizer's passive summing n
                         (VREFP/VREFN)                 (res_high_po, VREFP..VREFN)
 
 Every block is a hand-written SPICE subcircuit under `ip/`, sized from the gm/ID and delay
-tables under `sizing/tables/` that `make tables` regenerates with ngspice.
+tables under `sizing/tables/` that `make tables` regenerates with ngspice. The first integrator
+is also drawn: `layout/phasmid_int1.py` (gdstk) writes its GDS, which is clean in Magic's and
+KLayout's DRC, matches its schematic in LVS, and is extracted (capacitance only) for every bench
+that holds it.
+
+![Layout of phasmid_int1](doc/img/int1_layout.png)
 
 | cell | contents |
 |---|---|
 | `phasmid_int1` | first integrator: bootstrapped input switches, Cs1 and a 7-unit DAC per side (cap_mim_m3_1, 190 fF units), Ci1, folded-cascode OTA, switched-capacitor CMFB |
-| `phasmid_int2` | second integrator: one-unit Cs2 and Ci2, the same OTA and CMFB |
+| `phasmid_int2` | second integrator: one-unit Cs2 and Ci2, the same OTA at a quarter of the current, and the same CMFB |
 | `phasmid_sum` | passive summing network, 1 : 2 : 1 from u, x1 and x2, reset in phase 2 |
-| `phasmid_comp` | dynamic comparator with lvt input pairs (SP against RP, SN against RN), kickback isolation and an SR latch |
+| `phasmid_comp` | comparator: always-on lvt preamplifier (SP against RP, SN against RN) with cascodes against kickback, StrongARM latch, set-reset output latch |
 | `phasmid_ladder` | res_high_po threshold ladder with MIM-decoupled taps and the 0.8 V midpoint VCMO |
 | `phasmid_clkgen` | non-overlapping phases PH1, PH2, their delayed copies and the comparator strobe from CLK |
 | `phasmid_bias` | OTA bias chain from a 10 µA input; SLOW divides the OTA currents by 8 |
@@ -93,7 +98,9 @@ design review's tests are in `doc/review.md`.
 
 - ngspice (45 was used), with the SKY130 kit under `$PDK_ROOT/sky130A`
 - `signoff`, the project's sign-off command (`signoff help`)
-- Python 3 with numpy, scipy, pytest and matplotlib (`requirements.txt`; `make setup` installs them)
+- Python 3 with numpy, scipy, pytest, matplotlib and gdstk (`requirements.txt`; `make setup`
+  installs them)
+- Magic, netgen and KLayout, which `signoff` calls for DRC, LVS and extraction
 
 ## Running it
 
@@ -102,18 +109,26 @@ corner in fast mode, and prints its SNDR and power:
 
     make sine
 
-The tests that CI runs, the unit tests and then the whole sign-off, are:
+The tests that CI runs are the unit tests, the layout with its DAC coupling check, and the
+whole sign-off of both configurations:
 
     make check
 
-Both commands do their own set-up on a fresh machine. `make tables` regenerates the sizing
-tables, and `signoff sim signoff/phasmid.toml BENCH --corner CORNER` runs one bench at one
-corner while you work.
+Both commands do their own set-up on a fresh machine. `make layout` writes
+`build/layout/phasmid_int1.gds`, `make coupling` extracts it and checks the DAC routes, `make
+cost` prints the CPU minutes of each bench of the last sign-off run, and `make tables`
+regenerates the sizing tables. `signoff sim signoff/phasmid.toml BENCH --corner CORNER` runs one
+bench at one corner while you work. Longer runs outside CI are make targets: `sine-slow-long`,
+`sine-mismatch` (the transistor sine in two fixed-seed mismatch draws), `refs-first` and
+`crossings`.
 
 ## Sign-off
 
 `signoff run signoff/phasmid.toml` runs every bench of the configuration at the corners of the
-specification and judges each figure against the locked limits in `signoff/phasmid.limits.toml`.
+specification and judges each figure against the locked limits in `signoff/phasmid.limits.toml`
+and the project's own rows (the comparator check). `signoff run signoff/phasmid_int1.toml`
+judges the drawn first integrator alone: DRC, LVS, extraction, its settling row on the extracted
+netlist and the layout fault.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure stands in `signoff/pending`, the list of what is not met or not built yet, with its
 reason and, for a missed row, its best figure.
