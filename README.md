@@ -56,43 +56,52 @@ supply forward-biases the PMOS drains into their wells.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads (nothing is drawn or extracted
-yet), at the corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold
-(1.62 V, -40 C) and ff_cold (1.98 V, -40 C). "Run" names the bench of `signoff/phasmid.toml`
-that made the figure; "worst" is the worst corner.
+The figures are those of the last whole sign-off in a clean clone (`make check`, both
+configurations), at the corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C),
+ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). The first integrator is its extracted layout
+in every bench that holds it; the other blocks are schematics. "Run" names the bench of
+`signoff/phasmid.toml` (or of `signoff/phasmid_int1.toml` where marked) that made the figure;
+"worst" is the worst corner.
 
-| row | limit | result | run |
-|---|---|---|---|
-| sine_tt: SNDR, fast mode, -2 dBFS sine, 1024 cycles | at least 66 dB | 80.3 dB at tt (SNR 84.3 dB, THD -81.2 dB) | `sine_fast`, tt |
-| power_fast | at most 2 mW | 1.14 mW at tt | `sine_fast`, tt |
-| power_slow (stretch 0.18 mW) | at most 0.3 mW | 0.184 mW at tt; the stretch row is missed | `sine_slow`, tt |
-| ota_gain_fast, ota_gain_slow | at least 50 dB | 57.4 dB, 59.4 dB worst (ss_hot) | `ota_fast`, `ota_slow` |
-| pm_dm_fast, pm_dm_slow | at least 60 deg | 80.5 deg, 80.9 deg worst | `ota_fast`, `ota_slow` |
-| pm_cm_fast, pm_cm_slow | at least 60 deg | 79.6 deg, 82.0 deg worst (ss_cold) | `ota_fast`, `ota_slow` |
-| settle_fast, settle_slow | at most 55 ns, 440 ns | 41.7 ns, 233 ns worst (ss_hot) | `settle_fast`, `settle_slow` |
-| comp_offset: sigma of 20 draws, outermost pair | at most 10 mV | 5.48 mV worst (ss_hot); 5.36 mV at tt | `comp_offset` |
-| sampler_thd, -1 dBFS at 101.6 kHz | at most -74 dBc | -124.1 dBc worst, at the instant the top plate opens; -81.0 dBc worst once the bottom plate has opened too | `sampler` |
-| startup_fast | at most 1 %FS | 0.22 %FS worst (ss_hot and ff_cold) | `startup_fast` |
-| startup_slow | at most 1 %FS | 0 %FS at every corner | `startup_slow` |
-| dc_fast | at most 1 %FS | 0.085 %FS at tt, 0.076 at ss_hot, 0.067 at ss_cold | `dc_fast` |
-| dc_slow | at most 1 %FS | 0.19 %FS at ss_hot, 0.063 at ss_cold; open at tt (see `signoff/pending`) | `dc_slow` |
-| sndr_fast, sndr_slow, agree_fast, agree_slow | | not built yet: they need the model | |
+| row | limit | result | worst | view | run |
+|---|---|---|---|---|---|
+| sine_tt: SNDR, fast mode, -2 dBFS sine, 1024 cycles | at least 66 dB | 67.7 dB (SNR 73.7 dB, THD -68.3 dB) | tt only | extracted int1 | `sine_fast` |
+| power_fast | at most 2 mW | 0.785 mW | tt only | extracted int1 | `sine_fast` |
+| power_slow (stretch 0.18 mW) | at most 0.3 mW | 0.150 mW, stretch met | tt only | extracted int1 | `sine_slow` |
+| ota_gain_fast, ota_gain_slow | at least 50 dB | 56.9 dB, 58.5 dB | ss_hot | extracted int1 | `ota_fast`, `ota_slow` |
+| pm_dm_fast, pm_dm_slow | at least 60 deg | 83.0 deg, 83.5 deg | ss_hot | extracted int1 | `ota_fast`, `ota_slow` |
+| pm_cm_fast, pm_cm_slow | at least 60 deg | 81.9 deg, 84.0 deg | ss_cold | extracted int1 | `ota_fast`, `ota_slow` |
+| settle_fast, settle_slow | at most 55 ns, 440 ns | 50.7 ns, 311 ns | ss_hot | extracted int1 | `settle_fast`, `settle_slow` |
+| int1_settle_fast | at most 55 ns | 50.7 ns | ss_hot | extracted int1 | `settle_fast` of `phasmid_int1.toml` |
+| comp_offset: sigma of 20 draws, outermost pair | at most 10 mV | 3.82 mV (3.52-3.64 mV elsewhere) | ff_cold | schematic | `comp_offset` |
+| sampler_thd, -1 dBFS at 100 kHz | at most -74 dBc | -125.6 dBc | ss_hot | extracted int1 | `sampler` |
+| startup_fast | at most 1 %FS | 0.22 %FS at ff_cold, 0 at tt and ss_hot; no value at ss_cold | ss_cold open | extracted int1 | `startup_fast` |
+| startup_slow | at most 1 %FS | 0 %FS at tt and ff_cold; no value at ss_hot and ss_cold | open | extracted int1 | `startup_slow` |
+| dc_fast | at most 1 %FS | 0.138 %FS at tt; no value at ss_hot, ss_cold, ff_cold | open | extracted int1 | `dc_fast` |
+| dc_slow | at most 1 %FS | no value at any corner | open | extracted int1 | `dc_slow` |
+| sndr_fast, sndr_slow, agree_fast, agree_slow | | not built yet: they need the model | | | |
 
-The figures are those of the last whole `signoff run` in a clean clone. The spectrum of its
-typical-corner sine (`sine_fast` at tt, schematic) is below, made by
-`python3 scripts/plot_spectrum.py` from that run's thermometer record.
+"No value" is a record that the SNDR routine refused because a comparator output stood
+between levels at a clock rise: under the modulator's loosened time steps a StrongARM latch
+can sit at mid level instead of regenerating. These rows stand in `signoff/pending` with the
+cause; the first integrator's own configuration (`signoff/phasmid_int1.toml`) ends in SIGNOFF
+PASS.
+
+The comparator rows (`comp_check`, the project's own) are met at every corner: no undecided or
+wrong decision and no output edge between decisions at 0, 10 uV and 1 mV from the trip point,
+a decision at 1 mV within 1.55 ns (limit 2 ns), and kickback within 0.55 mV on the summing node
+and 1.4 mV on the taps. The crossings of the specification's ranges, run once outside CI, are in
+`doc/crossings.md`; two rows missed there are listed in `signoff/pending`.
+
+The spectrum of the clean-clone run's sine at tt (extracted int1) was plotted by
+`python3 scripts/plot_spectrum.py` from its thermometer record, and its DC transfer at tt by
+`python3 scripts/plot_dc.py` from its `dc_means.csv`:
 
 ![Output spectrum, sine_fast at tt](doc/img/spectrum_tt.png)
 
-The DC transfer at tt (`dc_fast`, schematic, five inputs, each code averaged over 128 cycles)
-was plotted by `python3 scripts/plot_dc.py` from that run's `dc_means.csv`:
-
 ![DC transfer, dc_fast at tt](doc/img/dc_tt.png)
 
-At tt in fast mode the two OTAs take 1.00 mW (277 uA each, `ota_fast` prints `iota_ua`), the bias
-chain 51 uW, and the clock generator, comparators, ladder, DAC drivers and reference charge
-the remaining 0.09 mW of the 1.14 mW that `sine_fast` measures. The block figures at tt and the
-design review's tests are in `doc/review.md`.
+The block figures at tt and the design review's tests are in `doc/review.md`.
 
 ## What you need
 

@@ -137,3 +137,42 @@ the middle-tap offset reached 5 mV.
 The old bench drove the comparator through the clock generator with fine time steps and read
 the netlist again at every bisection step. The strobe now comes from a 50 Ohm bench edge and
 each bisection step alters sources only: 4 to 5 s of CPU a draw.
+
+## OTA benches probed a device that extraction renumbers
+The OTA decks read the tail's saturation voltage from `@m.x1b.xota.xmt...[vdsat]`, which does
+not exist once int1 is its extracted netlist, and stopped. They now read it on the tail's
+one-finger replica in the bias (same width a finger, length and gate-source voltage); the value
+moved by at most 0.7 mV.
+
+## DAC unit bench: meters and time steps
+Reading the virtual-ground charge across PH1's fall, or with coarse steps, gave errors of 0.05 to
+0.3 % a unit, as large as the mismatch being measured. The bench reads each meter just before
+and 10 ns after its bit rises, at 0.2 ns steps (within 0.002 % of 0.1 ns at reltol 1e-4), and
+starts the meters from zero, because at 125 C leakage otherwise ran them up to hundreds of volts
+and cost the digits a unit needs.
+
+## Open: latches left undecided under the modulator's long time steps
+In the clean-clone sign-off run the records of `dc_fast` at ss_hot, ss_cold and ff_cold,
+`dc_slow` at tt, ss_hot and ss_cold, `startup_fast` at ss_cold and `startup_slow` at ss_hot and
+ss_cold were refused for a comparator output between levels at a clock rise. At ss_hot, 8.06 us
+into `dc_fast`, D0 stayed at 20-50 mV after its strobe instead of going to a rail and rose only
+at the next PH1: the StrongARM sat at mid level through PH2. With the truncation tolerance at
+50 the steps across a decision are far longer than the latch's regeneration time, and gear
+integration damps a growing mode at such steps, so a decision that starts from a few microvolts
+never completes in the simulation. Runs of `startup_fast` at ss_cold without device bypass, and
+with the comparator's nfets back at L 0.15, were refused too (at 6.9 us and 11.1 us). The
+comparator alone, at tight tolerance, decides 10 uV within 2.4 ns at every corner. With the
+truncation tolerance at 20 (charge floor and bypass kept) the same `startup_fast` at ss_cold was
+met (0 %FS), and at 7 too (0.22 %FS), at 2.2 and 3 times the CPU of the run at 50; a whole
+sign-off at 20 would cost about twice the present one. The fix to try first is a short step
+limit across each strobe's regeneration window in the whole-modulator benches, priced against
+the CI budget; a tight run of the 712-cycle DC bench took more than 70 minutes.
+
+## Open: transistor sine at 67.7 dB against 80.3 dB
+`sine_fast` at tt reads 67.7 dB (SNR 73.7 dB, THD -68.3 dB), against 80.3 dB in the previous
+step under trapezoidal integration. The noise floor rises towards the band edge faster than a
+second-order loop should. Runs of the same bench with int1's schematic in place of its
+extraction (67.0 dB), int2's OTA at full current (66.6 dB), 1.25 times the bias (67.0 dB) and
+without device bypass (64.7 dB) rule out the extraction, int2's current and int1's settling
+(0.003 % of the step left at the end of PH2 at ss_cold). The comparator (a mid-level latch as
+above would act as a wrong decision) and the loosened tolerances are not yet ruled out.
