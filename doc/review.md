@@ -14,7 +14,7 @@ benches by `signoff sim`, or scratch decks where said.
 | DR3 | `tb/switch_ron.sp` at ss_cold over 0.3 V to 1.3 V (run with `sizing/corner_run.py`, not in CI) | Met for every switch in use. At ss_cold: bootstrapped input switch 44-54 Ohm (Ron times Cs1 0.07 ns against T/20 = 6.25 ns); int1's phase-2 switches 56 Ohm; nfet_01v8_lvt transmission gate 5/0.15 with 5/0.35 at most 4.38 kOhm at 0.9 V, 5.83 ns even into 1.33 pF, and the summing, int2 and CMFB gates drive 34-200 fF. For reference at 0.8 V: nfet_01v8 5/0.15 20.9 kOhm, nfet_01v8_lvt 2.19 kOhm, pfet_01v8 4/0.15 5.8 MOhm. |
 | DR4 | `ota_fast`, `ota_slow` print `tail_vsd` and `tail_vdsat` | Met. Tail source-drain voltage at ss_cold 0.648 V against a saturation voltage of 0.146 V in fast mode, 0.758 V against 0.065 V in slow mode. |
 | DR5 | `dc_fast` prints `decision_margin_ns`, the least time from a D edge after the strobe to PH2's rise | Met in this step with the new comparator: `dc_fast` at tt prints 0.48 ns and `dc_slow` at tt 0.79 ns (D settled before PH2 rises); the final run's figure at every corner is in the README. In the previous step it read -5.2 ns at ss_cold. |
-| DR6 | `sine_fast` prints `cpu_s_per_cycle`; the whole CI run is timed, `make cost` | Missed. In the clean-clone run of this step `.ci/run` took 47 minutes on 8 cores and `make cost` counts 217 CPU-minutes (each run's wall time, eight at once), of which `dc_fast` and `dc_slow` take 134; `sine_fast` printed `cpu_s_per_cycle` = 1.10 there. In the previous step the review's run took 174 minutes and 875 CPU-minutes. |
+| DR6 | `sine_fast` prints `cpu_s_per_cycle`; the whole CI run is timed, `make cost` | Missed. In the two clean-clone runs of this step `.ci/run` took 47 and 46 minutes on 8 cores and `make cost` counted 217 and 226 CPU-minutes (each run's wall time, eight at once), of which `dc_fast` and `dc_slow` take 134; `sine_fast` printed `cpu_s_per_cycle` = 1.10 there. In the previous step the review's run took 174 minutes and 875 CPU-minutes. |
 | DR7 | `settle_fast` at ss_hot prints `tau_ns` and `overshoot_pct` beside `settle_ns` | Row met, design target missed. On the extracted int1 at ss_hot `settle_ns` is 50.7 ns (limit 55 ns), tau 7.10 ns against the 5.5 ns target, slew 55.8 V/us against 60 V/us: the extracted virtual grounds and top plates carry 260 to 285 fF each. Listed in `signoff/pending`. |
 | DR8 | the model at each corner with offsets as simulated and zeroed | Not built yet: the model comes in a later step. |
 | DR9 | `tests/test_meas.py::test_20mv_reads_one_percent` | Passes: 20 mV of differential error reads 1.00 %FS. |
