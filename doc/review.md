@@ -21,7 +21,7 @@ benches by `signoff sim`, or scratch decks where said.
 | DR10 | `startup_fast`, `startup_slow` ramp the references and input with VDD; `make refs-first` applies them first | Partly met. The start-up rows ramp the references and input with VDD and are met (at most 0.22 %FS). With the references and input applied first (`make refs-first`, tt), the DAC drivers first drew 21 mA from VREFP through their wells at VDD; their well now sits on VREFP, and the steady currents at VDD = 0 are 15 uA (VREFP), 10 uA (VREFN), 0.54 mA (INP at 1.05 V, through the summing switches' wells) and 4 uA (INN). While VDD ramps, the pins' peak currents are 3.0 mA (VREFP), 7.9 mA (VREFN), 3.9 mA (INP) and 2.8 mA (INN), above the 1 mA aim, so the datasheet asks for VDD first. The case stands in `signoff/pending`. |
 | C1 | `comp_offset` at the outermost tap pair (threshold 6g/7), with the midpoint pair as `offset_mid_mv` | Met. With the new comparator (SP against RP, SN against RN) the outermost pair's offset sigma over 20 draws is 3.64 mV at tt, 3.56 mV at ss_hot, 3.52 mV at ss_cold and 3.82 mV at ff_cold (`signoff sim --samples 20` at each corner), under the row's 10 mV and the plan's 5 mV. |
 | R1 | `comp_check` at every corner (own rows); the SNDR routine and `dc_fast`/`dc_slow`, which refuse a record with an output between levels at a clock rise and print `decision_margin_ns` | Partly met. The comparator alone meets every `comp_check` row at every corner (clean-clone run): no undecided output, no wrong decision and no edge between decisions at 0, 10 uV and 1 mV from the trip point; decision at 1 mV 0.88 ns at tt, 1.55 ns at ss_hot, 1.42 ns at ss_cold, 0.54 ns at ff_cold (limit 2 ns); kickback at most 0.53 mV on the summing node and 1.36 mV on the taps. In the whole modulator under the loosened time steps (trtol 50) the records of `dc_fast` at ss_hot, ss_cold and ff_cold, `dc_slow` at tt, ss_hot and ss_cold, `startup_fast` at ss_cold and `startup_slow` at ss_hot and ss_cold were refused for an output between levels at a clock rise: a StrongARM sat at mid level through PH2 instead of regenerating. Runs without device bypass and with the comparator's nfets at L 0.15 failed the same way. Open in `signoff/pending`. |
-| R2 | `settle_fast`, `settle_slow` take the switching DAC bit from a comparator strobed by the clock generator; `decision_margin_ns` in `dc_fast`, `dc_slow` | Met. On the extracted int1 `settle_fast` reads 33.3 to 50.7 ns over the corners (worst ss_hot, limit 55 ns) in `signoff run signoff/phasmid_int1.toml`. `dc_fast` at tt prints `decision_margin_ns` = 0.48 ns (D settled before PH2's rise); 40-cycle scratch runs gave 1.04 to 2.35 ns before PH2 for D and 0.83 to 1.99 ns for the DAC gates over the four corners. |
+| R2 | `settle_fast`, `settle_slow` take the switching DAC bit from a comparator strobed by the clock generator; `decision_margin_ns` in `dc_fast`, `dc_slow` | Met. On the extracted int1 `settle_fast` reads 33.3 to 50.7 ns over the corners (worst ss_hot, limit 55 ns) in `signoff run signoff/phasmid_int1.toml`. `dc_fast` at tt prints `decision_margin_ns` = 0.48 ns (D settled before PH2's rise); 40-cycle scratch runs (comparator before its nfets moved to L 0.18) gave 1.04 to 2.35 ns before PH2 for D and 0.83 to 1.99 ns for the DAC gates over the four corners. |
 | R3 | `make cost` on the final run; 64-cycle scratch runs for the cycle time | Missed: see the closing figures of the final run in the README. A 64-cycle `sine_fast` took 0.76 s a cycle at tt and 1.43 s at ff_cold (schematic int1, shared machine), against 0.8 s; a `comp_offset` draw takes 4 to 5 s of CPU against 53 s before. The loosened tolerances that bought the speed were not held to tight runs: the tight `dc_fast` and `sine_fast` at tt passed their 70 and 90 minutes. |
 | R4 | the decks | Done: `tb/sine.inc`, `tb/startup.inc`, `tb/settle.inc` and `tb/ota.inc` hold each family's body; the OTA figures at tt and ss_hot in both modes were identical before and after, but for the tail's saturation voltage, now read on its replica (at most 0.7 mV apart). |
 | R5 | `ota_fast`, `ota_slow` (both integrators); power rows | Met at the specification's corners. int2's OTA runs at 4 of int1's 17 fingers; fast-mode power at tt 0.785 mW (1.14 mW before), slow-mode power 0.150 mW, which meets the 0.18 mW stretch row. At the crossing ff, 125 C, 1.62 V the quarter-current OTA reads 47.35 dB in slow mode, under the 50 dB row (`doc/crossings.md`, listed in `signoff/pending`). |
@@ -42,7 +42,7 @@ extracted; the plan's budgets are in the right-hand column.
 | tau, slew, extracted int1 | 5.72 ns, 68 V/us | at most 5.5 ns, at least 60 V/us | `settle_fast` |
 | comparator offset sigma, outermost pair | 3.64 mV (20 draws) | at most 5 mV | `comp_offset` |
 | comparator decision at 1 mV | 0.88 ns (1.55 ns at ss_hot) | 2 ns at ss_cold | `comp_check` |
-| sampler THD, extracted int1, 80 samples | -139.0 dBc (-103.5 dBc at ss_cold) | at most -80 dBc | `sampler` |
+| sampler THD, extracted int1, 80 samples | -128.8 dBc (worst -125.6 dBc at ss_hot, clean-clone run) | at most -80 dBc | `sampler` |
 | power, fast | 0.785 mW | 1.15 mW | `sine_fast` |
 | power, slow | 0.150 mW | 0.18 mW | `sine_slow` |
 | MOSFETs in phasmid_mod | 523 | at most 550 | counted from `ip/` |
