@@ -3,18 +3,18 @@ PYTHON ?= python3
 CONFIG = signoff/phasmid.toml
 INT1 = signoff/phasmid_int1.toml
 
-.PHONY: setup sine check test layout coupling signoff cost tables sine-slow-long sine-mismatch refs-first crossings clean
+.PHONY: setup sine check test layout extracted coupling signoff cost tables sine-slow-long sine-mismatch refs-first crossings clean
 
 # Install the Python packages that the scripts and tests import
 setup:
 	bash scripts/setup.sh
 
 # Main job: the whole modulator at typical, fast mode, converting a sine
-sine: setup
+sine: setup extracted
 	signoff sim $(CONFIG) sine_fast --corner tt
 
 # What CI runs: unit tests, the layout and its coupling check, then the whole sign-off
-check: setup test layout coupling signoff
+check: setup test layout extracted coupling signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -23,9 +23,14 @@ test:
 layout:
 	$(PYTHON) layout/phasmid_int1.py build/layout/phasmid_int1.gds
 
-# DAC bottom-plate coupling of the extracted first integrator
-coupling: layout
+# Magic's extraction of the drawn first integrator, and the same netlist with the fingers of
+# each transistor merged, which the whole-modulator benches simulate (signoff/phasmid.toml)
+extracted: layout
 	signoff extract $(INT1)
+	$(PYTHON) scripts/merge_fingers.py build/extracted/phasmid_int1.spice build/extracted/phasmid_int1_merged.spice
+
+# DAC bottom-plate coupling of the extracted first integrator
+coupling: extracted
 	$(PYTHON) scripts/dac_coupling.py
 
 signoff:
@@ -46,17 +51,17 @@ clean:
 	rm -rf build
 
 # Longer runs outside CI; their results are recorded in doc/review.md
-sine-slow-long: setup
+sine-slow-long: setup extracted
 	signoff sim $(CONFIG) sine_slow_long --corner tt
 
 # Transistor sine at tt in two fixed-seed mismatch draws
-sine-mismatch: setup
+sine-mismatch: setup extracted
 	signoff sim $(CONFIG) sine_fast --corner tt --samples 2
 
-refs-first: setup
+refs-first: setup extracted
 	signoff sim $(CONFIG) refs_first --corner tt
 
 # Each block's shortest bench at the corners that cross the specification's (doc/crossings.md)
-crossings: setup
+crossings: setup extracted
 	$(PYTHON) scripts/crossings.py run
 	$(PYTHON) scripts/crossings.py table

@@ -93,10 +93,14 @@ changed the design; none eased a limit. The result of each test is kept in
      - High
      - Every bench uses gear integration (``tb/modulator_options.inc``). The comparator was
        redrawn with fewer devices, no gated preamplifier and a latch that holds between
-       strobes.
+       strobes. Under the loosened tolerances gear held a regenerating latch at its balance
+       point once the step passed a few of its time constants, and Newton set a held latch
+       the other way when the clock's rise was taken in one step: every whole-modulator deck
+       puts breakpoints across each strobe and each clock rise (``tb/strobe_steps.inc``).
      - ``comp_check`` at every corner: inputs 0, 10 uV and 1 mV from the trip point, no
        undecided output, no wrong decision, no edge between decisions; the SNDR routine
-       refuses any record with an output between levels at a clock rise.
+       refuses any record with an output between levels at a clock rise, so the DC, start-up
+       and sine rows at every corner test the whole-modulator decks.
    * - R2
      - At ss_cold the code reached the DAC 5.2 ns after PH2's rise, while the settling benches
        held the code static and did not see it.
@@ -111,7 +115,9 @@ changed the design; none eased a limit. The result of each test is kept in
        5.7 s, a ``comp_offset`` draw 2.2 CPU-minutes.
      - High
      - Gear with a looser truncation tolerance held to tight runs; fewer comparator devices;
-       ``comp_offset`` strobed from a bench edge; the sampler record cut to 160 samples.
+       ``comp_offset`` strobed from a bench edge; the sampler record cut to 80 samples; the
+       extracted int1's fingers merged into one instance each for the whole-modulator benches
+       (412 transistors to 164, ``scripts/merge_fingers.py``).
      - ``make cost`` from the final run's logs; the tight runs of ``doc/notes.md``.
    * - R4
      - The fast and slow benches were copies of each other.

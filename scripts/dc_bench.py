@@ -58,6 +58,7 @@ Xl5 d5 0 0 vddl vddl d5b sky130_fd_sc_hd__inv_1
 Xl6 d6 0 0 vddl vddl d6b sky130_fd_sc_hd__inv_1
 
 .include {root}/tb/modulator_options.inc
+.include {root}/tb/strobe_steps.inc
 .tran {step} {stop}
 .save v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(xdut.ph1) v(xdut.ph2)
 

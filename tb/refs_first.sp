@@ -35,6 +35,7 @@ Xl5 d5 0 0 vddl vddl d5b sky130_fd_sc_hd__inv_1
 Xl6 d6 0 0 vddl vddl d6b sky130_fd_sc_hd__inv_1
 
 .include tb/modulator_options.inc
+.include tb/strobe_steps.inc
 .tran 1n {tstop} uic
 .save i(vrefp) i(vrefn) i(vinp) i(vinn)
 

@@ -37,6 +37,12 @@ Xl5 d5 0 0 vddl vddl d5b sky130_fd_sc_hd__inv_1
 Xl6 d6 0 0 vddl vddl d6b sky130_fd_sc_hd__inv_1
 
 .include tb/modulator_options.inc
+* The sine's spectrum needs a tighter truncation tolerance than the options' 50: at 50 the step
+* sizes through each settling follow the signal, and 512-cycle records at tt showed a third
+* harmonic of -65 to -68 dBc in every variant tried, against -75 to -87 dBc at 20 and below
+* (doc/notes.md). 20 costs about 1.4 times the CPU of 50.
+.option trtol=20
+.include tb/strobe_steps.inc
 .tran {period/32} {tstop}
 .save v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(vdd) v(vrefp) v(vrefn) i(vvdd) i(vrefp) i(vrefn)
 

@@ -36,6 +36,7 @@ Xl5 d5 0 0 vddl vddl d5b sky130_fd_sc_hd__inv_1
 Xl6 d6 0 0 vddl vddl d6b sky130_fd_sc_hd__inv_1
 
 .include tb/modulator_options.inc
+.include tb/strobe_steps.inc
 .tran {period/32} {tstop} uic
 .save v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) i(vvdd)
 

@@ -23,7 +23,9 @@ Every block is a hand-written SPICE subcircuit under `ip/`, sized from the gm/ID
 tables under `sizing/tables/` that `make tables` regenerates with ngspice. The first integrator
 is also drawn: `layout/phasmid_int1.py` (gdstk) writes its GDS, which is clean in Magic's and
 KLayout's DRC, matches its schematic in LVS, and is extracted (capacitance only) for every bench
-that holds it.
+that holds it; the whole-modulator benches take that netlist with each transistor's fingers
+merged into one instance (`scripts/merge_fingers.py`), which simulates the same and costs a
+third less.
 
 ![Layout of phasmid_int1](doc/img/int1_layout.png)
 
@@ -124,7 +126,10 @@ whole sign-off of both configurations:
     make check
 
 Both commands do their own set-up on a fresh machine. `make layout` writes
-`build/layout/phasmid_int1.gds`, `make coupling` extracts it and checks the DAC routes, `make
+`build/layout/phasmid_int1.gds`; `make extracted` extracts it with Magic (through `signoff
+extract`) and writes the same netlist with each transistor's fingers merged into one instance,
+which the whole-modulator benches simulate; `make coupling` checks the DAC routes on Magic's
+netlist; `make
 cost` prints the CPU minutes of each bench of the last sign-off run, and `make tables`
 regenerates the sizing tables. `signoff sim signoff/phasmid.toml BENCH --corner CORNER` runs one
 bench at one corner while you work. Longer runs outside CI are make targets: `sine-slow-long`,

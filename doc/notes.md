@@ -151,28 +151,102 @@ and 10 ns after its bit rises, at 0.2 ns steps (within 0.002 % of 0.1 ns at relt
 starts the meters from zero, because at 125 C leakage otherwise ran them up to hundreds of volts
 and cost the digits a unit needs.
 
-## Open: latches left undecided under the modulator's long time steps
-In the clean-clone sign-off run the records of `dc_fast` at ss_hot, ss_cold and ff_cold,
-`dc_slow` at tt, ss_hot and ss_cold, `startup_fast` at ss_cold and `startup_slow` at ss_hot and
-ss_cold were refused for a comparator output between levels at a clock rise. At ss_hot, 8.06 us
-into `dc_fast`, D0 stayed at 20-50 mV after its strobe instead of going to a rail and rose only
-at the next PH1: the StrongARM sat at mid level through PH2. With the truncation tolerance at
-50 the steps across a decision are far longer than the latch's regeneration time, and gear
-integration damps a growing mode at such steps, so a decision that starts from a few microvolts
-never completes in the simulation. Runs of `startup_fast` at ss_cold without device bypass, and
-with the comparator's nfets back at L 0.15, were refused too (at 6.9 us and 11.1 us). The
-comparator alone, at tight tolerance, decides 10 uV within 2.4 ns at every corner. With the
-truncation tolerance at 20 (charge floor and bypass kept) the same `startup_fast` at ss_cold was
-met (0 %FS), and at 7 too (0.22 %FS), at 2.2 and 3 times the CPU of the run at 50; a whole
-sign-off at 20 would cost about twice the present one. The fix to try first is a short step
-limit across each strobe's regeneration window in the whole-modulator benches, priced against
-the CI budget; a tight run of the 712-cycle DC bench took more than 70 minutes.
+## Latches left undecided under the modulator's long time steps
+In the clean-clone sign-off run of the previous commit the records of `dc_fast` at ss_hot,
+ss_cold and ff_cold, `dc_slow` at every corner, `startup_fast` at ss_cold and `startup_slow` at
+ss_hot and ss_cold were refused for a comparator output between levels at a clock rise. A rerun
+of `dc_fast` at ss_hot to 8.3 us with comparator 0's OA and OB saved showed the cause: the
+steps had grown to 0.3-0.8 ns by the time the StrongARM began to regenerate, OA and OB
+(5 mV apart) swapped sign once from one step to the next, and then both sat at 0.85-0.94 V for
+60 ns of 3.9 ns steps, although the input had meanwhile moved to 142 mV. Gear integration is
+stable for a growing mode once the step passes about four of its time constants (about 0.1 ns
+here), so the simulation held the latch at its balance point. In 64-cycle runs of `dc_fast`
+with every comparator's OA and OB saved, 2 to 10 of the 448 decisions at each of tt, ss_hot,
+ss_cold and ff_cold never reached a rail.
 
-## Open: transistor sine at 67.7 dB against 80.3 dB
-`sine_fast` at tt reads 67.7 dB (SNR 73.7 dB, THD -68.3 dB), against 80.3 dB in the previous
-step under trapezoidal integration. The noise floor rises towards the band edge faster than a
-second-order loop should. Runs of the same bench with int1's schematic in place of its
-extraction (67.0 dB), int2's OTA at full current (66.6 dB), 1.25 times the bias (67.0 dB) and
-without device bypass (64.7 dB) rule out the extraction, int2's current and int1's settling
-(0.003 % of the step left at the end of PH2 at ss_cold). The comparator (a mid-level latch as
-above would act as a wrong decision) and the loosened tolerances are not yet ruled out.
+The fix is `tb/strobe_steps.inc`, included by every whole-modulator deck: a source that drives
+nothing and puts a breakpoint every 0.3 ns from 0.9 to 3.0 ns after the bench clock starts to
+fall, so that the step stays near 0.1 ns where the comparators decide. The same 64-cycle runs
+then left no decision undecided at any of the four corners, for 1.0 to 1.4 times the Newton
+iterations. Single-corner runs of `signoff sim` with this first form of the window (before
+the change of the next note) met rows that had been refused: `dc_fast` at ss_hot and at
+ff_cold and `dc_slow` at tt at 0.179 %FS each, `startup_fast` at ss_cold at 0 %FS.
+
+## Held latches set the other way at the clock's rise
+Two ways of paying for the strobe window made a new failure. With the largest step raised
+from a 32nd to an 8th of the period, a decided latch swapped its outputs within the first step
+after the bench clock's rise (0.3 to 0.95 ns, in which Newton switched the whole clock
+generator at once), in `dc_fast` at tt, `startup_slow` at ss_cold (39.0 us) and `sine_fast` at
+tt (4.25 us); those records were refused. The largest step is back at a 32nd of the period, but
+`startup_slow` at ss_cold was still refused at 6.0 us: over its 103 strobes, 2 decided latches
+changed state in slow mode with device bypass and 4 without it, at a clock rise or, once, in a
+31 ns step of the quiet phase. A breakpoint train across the rise left 5 such changes, and
+the steps showed why: in the periods where they happened ngspice had taken the rise in one
+0.4-1.0 ns step, passing over the breakpoints of both the train and the clock. The train
+repeated from time zero, so its breakpoint at each period's start fell on the clock's own.
+
+`tb/strobe_steps.inc` now repeats its pattern from a quarter period on, and adds breakpoints at
+0.25, 0.75 and 1.3 ns after the clock starts to rise. With it the slow-mode start-up at ss_cold
+had no latch change over 103 strobes and no step over 0.22 ns in any rise or strobe window, and
+a 64-cycle `dc_fast` at tt none either, for 1.12 times the Newton iterations of the strobe
+window alone (1.17 in slow mode).
+
+## Extracted int1: one transistor a finger
+Magic extracts every finger of a transistor as a device of its own: the drawn int1 comes out
+with 412 transistors for the 164 instances that its schematic's devices make, 260 of them in the
+OTA, whose 17-finger current devices each gave 17. The whole modulator thus simulated about 770
+transistors against the 523 of its schematic. `scripts/merge_fingers.py` (`make extracted`)
+writes Magic's netlist again with the fingers that share all four nets, model, W and L as one
+instance with m = k and mult = k (the kit scales mismatch by it) and the mean of their junction
+areas and perimeters, on which junction charge and current depend linearly; the capacitors are
+copied unchanged. `signoff/phasmid.toml` simulates int1 from it (`extracted`), and signoff
+still matches it against the schematic. `int1_settle_fast` on it read 42.2266, 50.7108, 40.6177
+and 33.2683 ns at tt, ss_hot, ss_cold and ff_cold against 42.2267, 50.7106, 40.6186 and
+33.2682 ns on Magic's netlist (previous clean-clone run). Two 64-cycle `dc_fast` runs at tt at
+once took 97 s merged and 154 s unmerged for the same Newton iterations. `signoff/phasmid_int1.toml`
+keeps Magic's netlist, so the drawn block's own sign-off and the coupling check read it.
+
+## Transistor sine: a third harmonic made by the truncation tolerance
+`sine_fast` at tt read 67.7 dB in the clean-clone run of the previous commit (SNR 73.7 dB,
+THD -68.3 dB) and 64.2 dB with the strobe window (SNR 76.4 dB, THD -64.4 dB, the third harmonic
+at -64.6 dBc), against 80.3 dB in the step before under trapezoidal integration. The earlier
+runs had ruled out the extraction, int2's current, int1's settling and device bypass. 544-cycle
+records at tt (a sine in bin 2 of 512, the final strobe window, merged int1, several
+simulations at once) gave, as SNDR over bins 1 to 8 and third harmonic:
+
+| truncation tolerance, charge floor, bypass | SNDR | third harmonic | CPU |
+|---|---|---|---|
+| 50, 1e-13 C, on (the modulator options) | 64.7 dB | -66.3 dBc | 592 s |
+| 50, 1e-13 C, off | 63.5 dB | -65.0 dBc | 709 s |
+| 50, 1e-13 C, on, largest step a 64th of the period | 65.6 dB | -68.0 dBc | 565 s |
+| 20, 1e-13 C, on | 80.3 dB | -82.2 dBc | 816 s |
+| 20, 1e-13 C, off | 84.5 dB | -87.2 dBc | 740 s |
+| 20, 1e-14 C, on | 73.7 dB | -77.2 dBc | 784 s |
+| 12, 1e-13 C, on | 75.2 dB | -78.4 dBc | 973 s |
+| 7, 1e-13 C, on | 80.6 dB | -81.2 dBc | 1,046 s |
+| gear's defaults (7, 1e-14 C) | 74.3 dB | -75.0 dBc | 1,960 s |
+
+At 50 the harmonic stands out in every variant: the steps through each settling follow the
+signal. At 20 and below the records scatter by 11 dB with no order in the tolerance, which is
+the spread of a 512-sample record of this loop under different numerical noise rather than a
+trend. `tb/sine.inc` sets the tolerance to 20 for the sine benches, at about 1.4 times the CPU
+of 50; the DC and start-up benches, which average codes over 100 to 128 cycles, keep 50. The
+whole `sine_fast` at tt then read 79.6 dB (SNR 81.6 dB, THD -81.3 dB, 1.02 s a cycle), and at
+gear's defaults 74.8 dB (SNR 78.8 dB, THD -75.8 dB, 6.1 s a cycle; first form of the strobe
+window, Magic's netlist). Neither record has a code that changes between the end of PH2 and
+the following PH1. Both meet the 66 dB row; the 0.5 dB agreement is not shown
+(`signoff/pending`).
+
+## Tight runs of the loosened tolerances
+Each pair is one bench at tt, once at gear's default tolerances (`signoff sim` in a scratch copy
+whose options file holds only gear and KLU) and once as the configuration runs it.
+
+| bench | default tolerances | as configured | agreement asked |
+|---|---|---|---|
+| `dc_fast` | 0.067 %FS (first form of the strobe window, Magic's netlist); means -0.80134, -0.37054, +0.02902, +0.41071, +0.78125 V | 0.147 %FS; means -0.79911, -0.37054, +0.03125, +0.41295, +0.78125 V | 0.05 %FS |
+| `sine_fast` | 74.8 dB | 79.6 dB (tolerance 20) | 0.5 dB |
+
+The DC means differ by one count of the 128-cycle average or none (2.23 mV, 0.11 %FS, the
+resolution of the figure), so one pair of runs cannot show 0.05 %FS. The SNDRs differ by
+4.8 dB, less than the scatter of the shorter records above, so one pair of runs cannot show
+0.5 dB either.
