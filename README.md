@@ -58,17 +58,18 @@ supply forward-biases the PMOS drains into their wells.
 
 ## Results
 
-The figures are those of the last whole sign-off in a clean clone (`make check`, both
-configurations), at the corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C),
-ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). The first integrator is its extracted layout
-in every bench that holds it; the other blocks are schematics. "Run" names the bench of
-`signoff/phasmid.toml` (or of `signoff/phasmid_int1.toml` where marked) that made the figure;
-"worst" is the worst corner.
+The figures are those of the last whole sign-off in a clean clone (`.ci/run`, which runs `make
+check`, on commit 1fbd1d7), at the corners of the specification: tt (1.8 V, 27 C), ss_hot
+(1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). The first integrator is its
+extracted layout in every bench that holds it (Magic's netlist in `signoff/phasmid_int1.toml`,
+the same with each transistor's fingers merged in `signoff/phasmid.toml`); the other blocks are
+schematics. "Run" names the bench of `signoff/phasmid.toml` (or of `signoff/phasmid_int1.toml`
+where marked) that made the figure; "worst" is the worst corner.
 
 | row | limit | result | worst | view | run |
 |---|---|---|---|---|---|
-| sine_tt: SNDR, fast mode, -2 dBFS sine, 1024 cycles | at least 66 dB | 67.7 dB (SNR 73.7 dB, THD -68.3 dB) | tt only | extracted int1 | `sine_fast` |
-| power_fast | at most 2 mW | 0.785 mW | tt only | extracted int1 | `sine_fast` |
+| sine_tt: SNDR, fast mode, -2 dBFS sine, 1024 cycles | at least 66 dB | 79.6 dB (SNR 81.6 dB, THD -81.3 dB) | tt only | extracted int1 | `sine_fast` |
+| power_fast | at most 2 mW | 0.779 mW | tt only | extracted int1 | `sine_fast` |
 | power_slow (stretch 0.18 mW) | at most 0.3 mW | 0.150 mW, stretch met | tt only | extracted int1 | `sine_slow` |
 | ota_gain_fast, ota_gain_slow | at least 50 dB | 56.9 dB, 58.5 dB | ss_hot | extracted int1 | `ota_fast`, `ota_slow` |
 | pm_dm_fast, pm_dm_slow | at least 60 deg | 83.0 deg, 83.5 deg | ss_hot | extracted int1 | `ota_fast`, `ota_slow` |
@@ -76,18 +77,19 @@ in every bench that holds it; the other blocks are schematics. "Run" names the b
 | settle_fast, settle_slow | at most 55 ns, 440 ns | 50.7 ns, 311 ns | ss_hot | extracted int1 | `settle_fast`, `settle_slow` |
 | int1_settle_fast | at most 55 ns | 50.7 ns | ss_hot | extracted int1 | `settle_fast` of `phasmid_int1.toml` |
 | comp_offset: sigma of 20 draws, outermost pair | at most 10 mV | 3.82 mV (3.52-3.64 mV elsewhere) | ff_cold | schematic | `comp_offset` |
-| sampler_thd, -1 dBFS at 100 kHz | at most -74 dBc | -125.6 dBc | ss_hot | extracted int1 | `sampler` |
-| startup_fast | at most 1 %FS | 0.22 %FS at ff_cold, 0 at tt and ss_hot; no value at ss_cold | ss_cold open | extracted int1 | `startup_fast` |
-| startup_slow | at most 1 %FS | 0 %FS at tt and ff_cold; no value at ss_hot and ss_cold | open | extracted int1 | `startup_slow` |
-| dc_fast | at most 1 %FS | 0.138 %FS at tt; no value at ss_hot, ss_cold, ff_cold | open | extracted int1 | `dc_fast` |
-| dc_slow | at most 1 %FS | no value at any corner | open | extracted int1 | `dc_slow` |
+| sampler_thd, -1 dBFS at 100 kHz | at most -74 dBc | -125.8 dBc | ss_hot | extracted int1 | `sampler` |
+| startup_fast | at most 1 %FS | 0.22 %FS (0 at tt, ss_hot, ss_cold) | ff_cold | extracted int1 | `startup_fast` |
+| startup_slow | at most 1 %FS | 0.22 %FS (0 at ss_cold, ff_cold) | tt, ss_hot | extracted int1 | `startup_slow` |
+| dc_fast | at most 1 %FS | 0.147 %FS (0.063-0.067 elsewhere) | tt | extracted int1 | `dc_fast` |
+| dc_slow | at most 1 %FS | 0.174 %FS (0.085 at ss_hot, 0.147 at ss_cold) | tt, ff_cold | extracted int1 | `dc_slow` |
 | sndr_fast, sndr_slow, agree_fast, agree_slow | | not built yet: they need the model | | | |
 
-"No value" is a record that the SNDR routine refused because a comparator output stood
-between levels at a clock rise: under the modulator's loosened time steps a StrongARM latch
-can sit at mid level instead of regenerating. These rows stand in `signoff/pending` with the
-cause; the first integrator's own configuration (`signoff/phasmid_int1.toml`) ends in SIGNOFF
-PASS.
+`dc_fast` and `dc_slow` also print `decision_margin_ns`, the least time over the run from a
+comparator output edge to the following PH2 rise: 0.81, 0.0016, 0.44 and 0.38 ns in fast mode and
+0.98, -0.071, 0.53 and 0.28 ns in slow mode at tt, ss_hot, ss_cold and ff_cold. At ss_hot the
+slowest decision of the run lands at PH2's rise, in slow mode 71 ps after it. The settling
+benches take their DAC bit from a comparator strobed by the clock generator at 1 mV overdrive,
+and `settle_slow` at ss_hot (311 ns) leaves 189 ns of the 500 ns phase.
 
 The comparator rows (`comp_check`, the project's own) are met at every corner: no undecided or
 wrong decision and no output edge between decisions at 0, 10 uV and 1 mV from the trip point,

@@ -189,7 +189,9 @@ repeated from time zero, so its breakpoint at each period's start fell on the cl
 0.25, 0.75 and 1.3 ns after the clock starts to rise. With it the slow-mode start-up at ss_cold
 had no latch change over 103 strobes and no step over 0.22 ns in any rise or strobe window, and
 a 64-cycle `dc_fast` at tt none either, for 1.12 times the Newton iterations of the strobe
-window alone (1.17 in slow mode).
+window alone (1.17 in slow mode). In the clean-clone run of 1fbd1d7 every record of `dc_fast`,
+`dc_slow`, `startup_fast`, `startup_slow`, `sine_fast` and `sine_slow` was taken, at every
+corner, and every one of those rows was met.
 
 ## Extracted int1: one transistor a finger
 Magic extracts every finger of a transistor as a device of its own: the drawn int1 comes out

@@ -13,16 +13,16 @@ benches by `signoff sim`, or scratch decks where said.
 | DR2 | `settle_fast`, `settle_slow` against the long-held value; a sensitivity run at tt outside the configuration | Met. `settle_ns` is 31.0 ns at tt and 41.7 ns at ss_hot in fast mode, 178 ns and 233 ns in slow mode. At tt, lowering the OTA gain from 59.8 dB to 49.9 dB with the same gm moved `settle_ns` from 31.07 ns to 30.89 ns (0.6 %); halving IBIAS moved it to 54.67 ns (1.76 times), with tau 1.74 times and slew 0.53 times. |
 | DR3 | `tb/switch_ron.sp` at ss_cold over 0.3 V to 1.3 V (run with `sizing/corner_run.py`, not in CI) | Met for every switch in use. At ss_cold: bootstrapped input switch 44-54 Ohm (Ron times Cs1 0.07 ns against T/20 = 6.25 ns); int1's phase-2 switches 56 Ohm; nfet_01v8_lvt transmission gate 5/0.15 with 5/0.35 at most 4.38 kOhm at 0.9 V, 5.83 ns even into 1.33 pF, and the summing, int2 and CMFB gates drive 34-200 fF. For reference at 0.8 V: nfet_01v8 5/0.15 20.9 kOhm, nfet_01v8_lvt 2.19 kOhm, pfet_01v8 4/0.15 5.8 MOhm. |
 | DR4 | `ota_fast`, `ota_slow` print `tail_vsd` and `tail_vdsat` | Met. Tail source-drain voltage at ss_cold 0.648 V against a saturation voltage of 0.146 V in fast mode, 0.758 V against 0.065 V in slow mode. |
-| DR5 | `dc_fast` prints `decision_margin_ns`, the least time from a D edge after the strobe to PH2's rise | Met in this step with the new comparator: `dc_fast` at tt prints 0.48 ns and `dc_slow` at tt 0.79 ns (D settled before PH2 rises); the final run's figure at every corner is in the README. In the previous step it read -5.2 ns at ss_cold. |
-| DR6 | `sine_fast` prints `cpu_s_per_cycle`; the whole CI run is timed, `make cost` | Missed. In the two clean-clone runs of this step `.ci/run` took 47 and 46 minutes on 8 cores and `make cost` counted 217 and 226 CPU-minutes (each run's wall time, eight at once), of which `dc_fast` and `dc_slow` take 134; `sine_fast` printed `cpu_s_per_cycle` = 1.10 there. In the previous step the review's run took 174 minutes and 875 CPU-minutes. |
+| DR5 | `dc_fast` prints `decision_margin_ns`, the least time from a D edge after the strobe to PH2's rise | Met at the settling rows, not at every decision. Clean-clone run of 1fbd1d7: 0.81, 0.0016, 0.44 and 0.38 ns in fast mode and 0.98, -0.071, 0.53 and 0.28 ns in slow mode at tt, ss_hot, ss_cold and ff_cold: at ss_hot the slowest decision of a 712-cycle run reaches the DAC at PH2's rise, in slow mode 71 ps after it. `settle_fast` and `settle_slow` switch their DAC bit from a comparator strobed by the clock generator (R2) and are met at every corner; in slow mode at ss_hot 189 ns of the 500 ns phase are left. In the previous step it read -5.2 ns at ss_cold. |
+| DR6 | `sine_fast` prints `cpu_s_per_cycle`; the whole CI run is timed, `make cost` | Partly met. The clean-clone `.ci/run` of 1fbd1d7 took 1,888 s (31.5 minutes) on 8 cores and `make cost` counted 164.9 CPU-minutes (each run's wall time, eight at once), of which `dc_fast` and `dc_slow` take 98; `sine_fast` printed `cpu_s_per_cycle` = 1.29 there. That is within the 200 CPU-minutes of the whole plan and this step's 35 minutes, not within its 150 CPU-minutes. 66-cycle runs of `dc_fast` and `dc_slow` from that run's decks, two at once on the idle machine, took 0.92 to 1.04 s a cycle in fast mode and 0.79 to 0.89 s in slow mode over the four corners, against 0.8 s. The earlier runs of this step took 46 to 47 minutes and 217 to 226 CPU-minutes; the review's run of the previous step 174 minutes and 875 CPU-minutes. |
 | DR7 | `settle_fast` at ss_hot prints `tau_ns` and `overshoot_pct` beside `settle_ns` | Row met, design target missed. On the extracted int1 at ss_hot `settle_ns` is 50.7 ns (limit 55 ns), tau 7.10 ns against the 5.5 ns target, slew 55.8 V/us against 60 V/us: the extracted virtual grounds and top plates carry 260 to 285 fF each. Listed in `signoff/pending`. |
 | DR8 | the model at each corner with offsets as simulated and zeroed | Not built yet: the model comes in a later step. |
 | DR9 | `tests/test_meas.py::test_20mv_reads_one_percent` | Passes: 20 mV of differential error reads 1.00 %FS. |
-| DR10 | `startup_fast`, `startup_slow` ramp the references and input with VDD; `make refs-first` applies them first | Partly met. The start-up rows ramp the references and input with VDD and are met (at most 0.22 %FS). With the references and input applied first (`make refs-first`, tt), the DAC drivers first drew 21 mA from VREFP through their wells at VDD; their well now sits on VREFP, and the steady currents at VDD = 0 are 15 uA (VREFP), 10 uA (VREFN), 0.54 mA (INP at 1.05 V, through the summing switches' wells) and 4 uA (INN). While VDD ramps, the pins' peak currents are 3.0 mA (VREFP), 7.9 mA (VREFN), 3.9 mA (INP) and 2.8 mA (INN), above the 1 mA aim, so the datasheet asks for VDD first. The case stands in `signoff/pending`. |
+| DR10 | `startup_fast`, `startup_slow` ramp the references and input with VDD; `make refs-first` applies them first | Partly met. The start-up rows ramp the references and input with VDD and are met at every corner (at most 0.22 %FS). With the references and input applied first (`refs_first` at tt by `signoff sim`, this step's final circuit), the steady currents at VDD = 0 are 14 uA (VREFP), 10 uA (VREFN), 0.54 mA (INP at 1.05 V, through the summing switches' wells) and 4 uA (INN); while VDD ramps, the pins' peak currents are 2.8 mA (VREFP), 4.9 mA (VREFN), 1.9 mA (INP) and 1.3 mA (INN), above the 1 mA aim, so the README asks for VDD first. The case stands in `signoff/pending`. |
 | C1 | `comp_offset` at the outermost tap pair (threshold 6g/7), with the midpoint pair as `offset_mid_mv` | Met. With the new comparator (SP against RP, SN against RN) the outermost pair's offset sigma over 20 draws is 3.64 mV at tt, 3.56 mV at ss_hot, 3.52 mV at ss_cold and 3.82 mV at ff_cold (`signoff sim --samples 20` at each corner), under the row's 10 mV and the plan's 5 mV. |
-| R1 | `comp_check` at every corner (own rows); the SNDR routine and `dc_fast`/`dc_slow`, which refuse a record with an output between levels at a clock rise and print `decision_margin_ns` | Partly met. The comparator alone meets every `comp_check` row at every corner (clean-clone run): no undecided output, no wrong decision and no edge between decisions at 0, 10 uV and 1 mV from the trip point; decision at 1 mV 0.88 ns at tt, 1.55 ns at ss_hot, 1.42 ns at ss_cold, 0.54 ns at ff_cold (limit 2 ns); kickback at most 0.53 mV on the summing node and 1.36 mV on the taps. In the whole modulator under the loosened time steps (trtol 50) the records of `dc_fast` at ss_hot, ss_cold and ff_cold, `dc_slow` at tt, ss_hot and ss_cold, `startup_fast` at ss_cold and `startup_slow` at ss_hot and ss_cold were refused for an output between levels at a clock rise: a StrongARM sat at mid level through PH2 instead of regenerating. Runs without device bypass and with the comparator's nfets at L 0.15 failed the same way. Open in `signoff/pending`. |
+| R1 | `comp_check` at every corner (own rows); the SNDR routine and `dc_fast`/`dc_slow`, which refuse a record with an output between levels at a clock rise and print `decision_margin_ns` | Met. The comparator alone meets every `comp_check` row at every corner (clean-clone run of 1fbd1d7): no undecided output, no wrong decision and no edge between decisions at 0, 10 uV and 1 mV from the trip point; decision at 1 mV 0.88 ns at tt, 1.55 ns at ss_hot, 1.42 ns at ss_cold, 0.54 ns at ff_cold (limit 2 ns); kickback at most 0.53 mV on the summing node and 1.36 mV on the taps. In the whole modulator the loosened tolerances first left latches at mid level and, once the steps were raised, set held latches the other way at the clock's rise; with `tb/strobe_steps.inc` every record of `dc_fast`, `dc_slow`, `startup_fast`, `startup_slow`, `sine_fast` and `sine_slow` at every corner was taken and met in that run (`doc/notes.md` gives the 64-cycle runs behind the window). |
 | R2 | `settle_fast`, `settle_slow` take the switching DAC bit from a comparator strobed by the clock generator; `decision_margin_ns` in `dc_fast`, `dc_slow` | Met. On the extracted int1 `settle_fast` reads 33.3 to 50.7 ns over the corners (worst ss_hot, limit 55 ns) in `signoff run signoff/phasmid_int1.toml`. `dc_fast` at tt prints `decision_margin_ns` = 0.48 ns (D settled before PH2's rise); 40-cycle scratch runs (comparator before its nfets moved to L 0.18) gave 1.04 to 2.35 ns before PH2 for D and 0.83 to 1.99 ns for the DAC gates over the four corners. |
-| R3 | `make cost` on the final run; 64-cycle scratch runs for the cycle time | Missed: see the closing figures of the final run in the README. A 64-cycle `sine_fast` took 0.76 s a cycle at tt and 1.43 s at ff_cold (schematic int1, shared machine), against 0.8 s; a `comp_offset` draw takes 4 to 5 s of CPU against 53 s before. The loosened tolerances that bought the speed were not held to tight runs: the tight `dc_fast` and `sine_fast` at tt passed their 70 and 90 minutes. |
+| R3 | `make cost` on the final run; 64-cycle scratch runs for the cycle time; tight runs at gear's default tolerances | Partly met. Clean-clone run of 1fbd1d7: 31.5 minutes on 8 cores (aim 35) and 164.9 CPU-minutes (aim 150). Three measures were taken in turn: the loosened tolerances (about five times fewer points a cycle), the comparator at 25 MOSFETs with `comp_offset` strobed from a bench edge (4 to 5 s a draw against 53 s), and the extracted int1's fingers merged (412 transistors to 164, 37 % less CPU for the same iterations); the strobe window and the sine's tolerance of 20 took part of that back. The cycle time is 0.79 to 1.04 s against 0.8 s (DR6). The tight runs at tt did not show the asked agreement: `dc_fast` 0.067 %FS against 0.147 %FS (means one count of the 128-cycle average apart at most, the figure's resolution), `sine_fast` 74.8 dB against 79.6 dB, while 512-cycle records at tolerances of 20 and below scatter over 11 dB (`doc/notes.md`). All three stand in `signoff/pending`. |
 | R4 | the decks | Done: `tb/sine.inc`, `tb/startup.inc`, `tb/settle.inc` and `tb/ota.inc` hold each family's body; the OTA figures at tt and ss_hot in both modes were identical before and after, but for the tail's saturation voltage, now read on its replica (at most 0.7 mV apart). |
 | R5 | `ota_fast`, `ota_slow` (both integrators); power rows | Met at the specification's corners. int2's OTA runs at 4 of int1's 17 fingers; fast-mode power at tt 0.785 mW (1.14 mW before), slow-mode power 0.150 mW, which meets the 0.18 mW stretch row. At the crossing ff, 125 C, 1.62 V the quarter-current OTA reads 47.35 dB in slow mode, under the 50 dB row (`doc/crossings.md`, listed in `signoff/pending`). |
 | R6 | the tree | Done: the documents live in `doc/`. |
@@ -42,7 +42,7 @@ extracted; the plan's budgets are in the right-hand column.
 | tau, slew, extracted int1 | 5.72 ns, 68 V/us | at most 5.5 ns, at least 60 V/us | `settle_fast` |
 | comparator offset sigma, outermost pair | 3.64 mV (20 draws) | at most 5 mV | `comp_offset` |
 | comparator decision at 1 mV | 0.88 ns (1.55 ns at ss_hot) | 2 ns at ss_cold | `comp_check` |
-| sampler THD, extracted int1, 80 samples | -128.8 dBc (worst -125.6 dBc at ss_hot, clean-clone run) | at most -80 dBc | `sampler` |
-| power, fast | 0.785 mW | 1.15 mW | `sine_fast` |
+| sampler THD, extracted int1, 80 samples | -128.8 dBc (worst -125.8 dBc at ss_hot, clean-clone run of 1fbd1d7) | at most -80 dBc | `sampler` |
+| power, fast | 0.779 mW | 1.15 mW | `sine_fast` |
 | power, slow | 0.150 mW | 0.18 mW | `sine_slow` |
 | MOSFETs in phasmid_mod | 523 | at most 550 | counted from `ip/` |
