@@ -135,8 +135,8 @@ netlist; `make
 cost` prints the CPU minutes of each bench of the last sign-off run, and `make tables`
 regenerates the sizing tables. `signoff sim signoff/phasmid.toml BENCH --corner CORNER` runs one
 bench at one corner while you work. Longer runs outside CI are make targets: `sine-slow-long`,
-`sine-mismatch` (the transistor sine in two fixed-seed mismatch draws), `refs-first` and
-`crossings`.
+`sine-mismatch` (the transistor sine in two fixed-seed mismatch draws: 76.9 and 73.0 dB at tt,
+`doc/review.md`), `refs-first` and `crossings`.
 
 ## Sign-off
 

@@ -46,3 +46,13 @@ extracted; the plan's budgets are in the right-hand column.
 | power, fast | 0.779 mW | 1.15 mW | `sine_fast` |
 | power, slow | 0.150 mW | 0.18 mW | `sine_slow` |
 | MOSFETs in phasmid_mod | 523 | at most 550 | counted from `ip/` |
+
+## Mismatch runs
+
+Run once outside CI on commit 32ebe40's decks, by `signoff sim` with fixed seeds at tt, the first
+integrator extracted (fingers merged):
+
+| run | draws | result |
+|---|---|---|
+| `make sine-mismatch` (`sine_fast --samples 2`) | 2 | SNDR 76.9 dB (SNR 81.2 dB, THD -77.8 dB) and 73.0 dB (SNR 80.2 dB, THD -73.4 dB), against 79.6 dB without mismatch; power 0.792 and 0.758 mW |
+| `dac_units --samples 4` | 4 | the fourteen units' errors against their mean have a sigma of 0.036 to 0.043 % in each draw (plan: 0.05 % a unit), the largest single error 0.087 %; the unit is 193.3 fF; Cs1 reads 0.75 to 0.80 % above the mean unit |
