@@ -10,9 +10,10 @@
 * - Rise, 0.25 to 1.3 ns after the clock starts to rise: the first step after the clock's own
 *   breakpoint is a tenth of the previous step, 0.4 to 3 ns, and Newton then switched the whole
 *   clock generator in one step and set a held latch the other way.
-* The pattern repeats from a quarter period on, away from the clock's breakpoints: repeated
-* from zero, its breakpoint at each period's start fell on the clock's, and in some periods
-* ngspice then dropped the breakpoints that followed and took the clock's rise in one step.
+* The pattern repeats from a quarter period on, so that none of its breakpoints falls on the
+* clock's. In some periods ngspice passed over the breakpoints and took the clock's rise in one
+* step: with the pattern repeated from zero, and with a denser rise train of 0.3 to 2.1 ns; the
+* cause is not found, and with these breakpoints no run showed it (doc/notes.md).
 Vsteps steps 0 pwl(0 0 '0.25*period' 0
 + '0.5*period+0.9n' 0 '0.5*period+1.2n' 1 '0.5*period+1.5n' 0 '0.5*period+1.8n' 1
 + '0.5*period+2.1n' 0 '0.5*period+2.4n' 1 '0.5*period+2.7n' 0 '0.5*period+3.0n' 1

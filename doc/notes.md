@@ -180,12 +180,15 @@ generator at once), in `dc_fast` at tt, `startup_slow` at ss_cold (39.0 us) and 
 tt (4.25 us); those records were refused. The largest step is back at a 32nd of the period, but
 `startup_slow` at ss_cold was still refused at 6.0 us: over its 103 strobes, 2 decided latches
 changed state in slow mode with device bypass and 4 without it, at a clock rise or, once, in a
-31 ns step of the quiet phase. A breakpoint train across the rise left 5 such changes, and
-the steps showed why: in the periods where they happened ngspice had taken the rise in one
-0.4-1.0 ns step, passing over the breakpoints of both the train and the clock. The train
-repeated from time zero, so its breakpoint at each period's start fell on the clock's own.
+31 ns step of the quiet phase. A breakpoint train across the rise (0.3 to 2.1 ns) left 5 such
+changes, and the steps showed why: in the periods where they happened ngspice had taken the
+rise in one 0.4-1.0 ns step, passing over the breakpoints of both the train and the clock. The
+train then repeated from time zero, so its breakpoint at each period's start fell on the
+clock's own; repeated from a quarter period on, the same train still let three periods take
+the rise in one 6-7 ns step (no latch changed there). Why ngspice drops the breakpoints is not
+found.
 
-`tb/strobe_steps.inc` now repeats its pattern from a quarter period on, and adds breakpoints at
+`tb/strobe_steps.inc` now repeats its pattern from a quarter period on and puts breakpoints at
 0.25, 0.75 and 1.3 ns after the clock starts to rise. With it the slow-mode start-up at ss_cold
 had no latch change over 103 strobes and no step over 0.22 ns in any rise or strobe window, and
 a 64-cycle `dc_fast` at tt none either, for 1.12 times the Newton iterations of the strobe
