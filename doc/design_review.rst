@@ -99,8 +99,8 @@ changed the design; none eased a limit. The result of each test is kept in
        puts breakpoints across each strobe and each clock rise (``tb/strobe_steps.inc``).
      - ``comp_check`` at every corner: inputs 0, 10 uV and 1 mV from the trip point, no
        undecided output, no wrong decision, no edge between decisions; the SNDR routine
-       refuses any record with an output between levels at a clock rise, so the DC, start-up
-       and sine rows at every corner test the whole-modulator decks.
+       refuses any record with an output between levels at a clock rise, so the DC and start-up
+       rows at every corner and the sine rows at tt test the whole-modulator decks.
    * - R2
      - At ss_cold the code reached the DAC 5.2 ns after PH2's rise, while the settling benches
        held the code static and did not see it.

@@ -1,8 +1,8 @@
 """Extracted netlist with the parallel fingers of each transistor merged into one instance.
 
 Magic extracts every finger of a multi-finger transistor as a device of its own: the drawn
-first integrator comes out with 412 transistors for the 160 instances of its schematic, and
-the OTA alone with 260. Fingers that share drain, gate, source and bulk nets (drain and source
+first integrator comes out with 412 transistors for the 163 instances of its schematic, and
+the OTA alone with 228. Fingers that share drain, gate, source and bulk nets (drain and source
 in either order), model, W and L are one device k times over, so this writes them as one
 instance with m = k and the mean of their junction areas and perimeters; the kit's mult
 parameter is set to k as well, so that a mismatch draw gives the k fingers' mean, as the drawn

@@ -7,9 +7,9 @@
 *   growing mode once the step passes a few of its time constants, so under the modulator
 *   options (steps of 0.3 to 0.8 ns there) a latch with a few mV between OA and OB sat at its
 *   balance point for the whole phase.
-* - Rise, 0.25 to 1.3 ns after the clock starts to rise: the first step after the clock's own
-*   breakpoint is a tenth of the previous step, 0.4 to 3 ns, and Newton then switched the whole
-*   clock generator in one step and set a held latch the other way.
+* - Rise, 0.25 to 1.3 ns after the clock starts to rise: without them the first step after the
+*   clock's own breakpoint was 0.3 to 1 ns in the runs that failed, Newton switched the whole
+*   clock generator in that one step and set a held latch the other way.
 * The pattern repeats from a quarter period on, so that none of its breakpoints falls on the
 * clock's. In some periods ngspice passed over the breakpoints and took the clock's rise in one
 * step: with the pattern repeated from zero, and with a denser rise train of 0.3 to 2.1 ns; the

@@ -24,8 +24,8 @@ tables under `sizing/tables/` that `make tables` regenerates with ngspice. The f
 is also drawn: `layout/phasmid_int1.py` (gdstk) writes its GDS, which is clean in Magic's and
 KLayout's DRC, matches its schematic in LVS, and is extracted (capacitance only) for every bench
 that holds it; the whole-modulator benches take that netlist with each transistor's fingers
-merged into one instance (`scripts/merge_fingers.py`), which simulates the same and costs a
-third less.
+merged into one instance (`scripts/merge_fingers.py`), which simulates the same (the settling
+row agrees within 0.001 ns at every corner) and took 37 % less CPU in a 64-cycle run at tt.
 
 ![Layout of phasmid_int1](doc/img/int1_layout.png)
 

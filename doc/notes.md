@@ -193,13 +193,14 @@ found.
 had no latch change over 103 strobes and no step over 0.22 ns in any rise or strobe window, and
 a 64-cycle `dc_fast` at tt none either, for 1.12 times the Newton iterations of the strobe
 window alone (1.17 in slow mode). In the clean-clone run of 1fbd1d7 every record of `dc_fast`,
-`dc_slow`, `startup_fast`, `startup_slow`, `sine_fast` and `sine_slow` was taken, at every
-corner, and every one of those rows was met.
+`dc_slow`, `startup_fast` and `startup_slow` at the four corners and of `sine_fast` and
+`sine_slow` at tt was taken, and every one of those rows was met.
 
 ## Extracted int1: one transistor a finger
 Magic extracts every finger of a transistor as a device of its own: the drawn int1 comes out
-with 412 transistors for the 164 instances that its schematic's devices make, 260 of them in the
-OTA, whose 17-finger current devices each gave 17. The whole modulator thus simulated about 770
+with 412 transistors for the 163 transistor instances of its schematic, 228 of them on the
+OTA's nets, whose 17-finger current devices each gave 17; merged they are 164 (the input pair's
+end dummies make one more). The whole modulator thus simulated about 770
 transistors against the 523 of its schematic. `scripts/merge_fingers.py` (`make extracted`)
 writes Magic's netlist again with the fingers that share all four nets, model, W and L as one
 instance with m = k and mult = k (the kit scales mismatch by it) and the mean of their junction
@@ -236,7 +237,9 @@ signal. At 20 and below the records scatter by 11 dB with no order in the tolera
 the spread of a 512-sample record of this loop under different numerical noise rather than a
 trend. `tb/sine.inc` sets the tolerance to 20 for the sine benches, at about 1.4 times the CPU
 of 50; the DC and start-up benches, which average codes over 100 to 128 cycles, keep 50. The
-whole `sine_fast` at tt then read 79.6 dB (SNR 81.6 dB, THD -81.3 dB, 1.02 s a cycle), and at
+whole `sine_fast` at tt then read 79.6 dB (SNR 81.6 dB, THD -81.3 dB, 1.02 s a cycle by
+`signoff sim` beside four other runs; the same 79.6 dB at 1.29 s a cycle in the clean-clone
+run of 1fbd1d7), and at
 gear's defaults 74.8 dB (SNR 78.8 dB, THD -75.8 dB, 6.1 s a cycle; first form of the strobe
 window, Magic's netlist). Neither record has a code that changes between the end of PH2 and
 the following PH1. Both meet the 66 dB row; the 0.5 dB agreement is not shown
