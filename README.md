@@ -60,7 +60,7 @@ supply forward-biases the PMOS drains into their wells.
 
 The figures are those of the whole sign-off in a clean clone (`.ci/run`, which runs `make
 check`) on commit 1fbd1d7; the final run, on f21d1dc, whose decks simulate the same, gave the
-same figures. The corners are those of the specification: the corners of the specification: tt (1.8 V, 27 C), ss_hot
+same figures. The corners are those of the specification: tt (1.8 V, 27 C), ss_hot
 (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). The first integrator is its
 extracted layout in every bench that holds it (Magic's netlist in `signoff/phasmid_int1.toml`,
 the same with each transistor's fingers merged in `signoff/phasmid.toml`); the other blocks are

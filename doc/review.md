@@ -14,7 +14,7 @@ benches by `signoff sim`, or scratch decks where said.
 | DR3 | `tb/switch_ron.sp` at ss_cold over 0.3 V to 1.3 V (run with `sizing/corner_run.py`, not in CI) | Met for every switch in use. At ss_cold: bootstrapped input switch 44-54 Ohm (Ron times Cs1 0.07 ns against T/20 = 6.25 ns); int1's phase-2 switches 56 Ohm; nfet_01v8_lvt transmission gate 5/0.15 with 5/0.35 at most 4.38 kOhm at 0.9 V, 5.83 ns even into 1.33 pF, and the summing, int2 and CMFB gates drive 34-200 fF. For reference at 0.8 V: nfet_01v8 5/0.15 20.9 kOhm, nfet_01v8_lvt 2.19 kOhm, pfet_01v8 4/0.15 5.8 MOhm. |
 | DR4 | `ota_fast`, `ota_slow` print `tail_vsd` and `tail_vdsat` | Met. Tail source-drain voltage at ss_cold 0.648 V against a saturation voltage of 0.146 V in fast mode, 0.758 V against 0.065 V in slow mode. |
 | DR5 | `dc_fast` prints `decision_margin_ns`, the least time from a D edge after the strobe to PH2's rise | Met at the settling rows, not at every decision. Clean-clone run of 1fbd1d7: 0.81, 0.0016, 0.44 and 0.38 ns in fast mode and 0.98, -0.071, 0.53 and 0.28 ns in slow mode at tt, ss_hot, ss_cold and ff_cold: at ss_hot the slowest decision of a 712-cycle run reaches the DAC at PH2's rise, in slow mode 71 ps after it. `settle_fast` and `settle_slow` switch their DAC bit from a comparator strobed by the clock generator (R2) and are met at every corner; in slow mode at ss_hot 189 ns of the 500 ns phase are left. In the previous step it read -5.2 ns at ss_cold. |
-| DR6 | `sine_fast` prints `cpu_s_per_cycle`; the whole CI run is timed, `make cost` | Partly met. The clean-clone `.ci/run` of 1fbd1d7 took 1,888 s (31.5 minutes) on 8 cores and `make cost` counted 164.9 CPU-minutes (each run's wall time, eight at once), of which `dc_fast` and `dc_slow` take 98; `sine_fast` printed `cpu_s_per_cycle` = 1.29 there. That is within the 200 CPU-minutes of the whole plan and this step's 35 minutes, not within its 150 CPU-minutes. 66-cycle runs of `dc_fast` and `dc_slow` from that run's decks, two at once on the idle machine, took 0.92 to 1.04 s a cycle in fast mode and 0.79 to 0.89 s in slow mode over the four corners, against 0.8 s. The earlier runs of this step took 46 to 47 minutes and 217 to 226 CPU-minutes; the review's run of the previous step 174 minutes and 875 CPU-minutes. |
+| DR6 | `sine_fast` prints `cpu_s_per_cycle`; the whole CI run is timed, `make cost` | Partly met. The clean-clone `.ci/run` of 1fbd1d7 took 1,888 s (31.5 minutes) on 8 cores and `make cost` counted 164.9 CPU-minutes (each run's wall time, eight at once), of which `dc_fast` and `dc_slow` take 98; `sine_fast` printed `cpu_s_per_cycle` = 1.29 there. That is within the 200 CPU-minutes of the whole plan and this step's 35 minutes, not within its 150 CPU-minutes. The final clean-clone run, of f21d1dc (the same decks, the same figures), took 2,380 s (39.7 minutes) and 218.0 CPU-minutes, `sine_fast` at 1.73 s a cycle: the machine ran about a third slower, and that run is over both the step's budget and the plan's 200. 66-cycle runs of `dc_fast` and `dc_slow` from that run's decks, two at once on the idle machine, took 0.92 to 1.04 s a cycle in fast mode and 0.79 to 0.89 s in slow mode over the four corners, against 0.8 s. The earlier runs of this step took 46 to 47 minutes and 217 to 226 CPU-minutes; the review's run of the previous step 174 minutes and 875 CPU-minutes. |
 | DR7 | `settle_fast` at ss_hot prints `tau_ns` and `overshoot_pct` beside `settle_ns` | Row met, design target missed. On the extracted int1 at ss_hot `settle_ns` is 50.7 ns (limit 55 ns), tau 7.10 ns against the 5.5 ns target, slew 55.8 V/us against 60 V/us: the extracted virtual grounds and top plates carry 260 to 285 fF each. Listed in `signoff/pending`. |
 | DR8 | the model at each corner with offsets as simulated and zeroed | Not built yet: the model comes in a later step. |
 | DR9 | `tests/test_meas.py::test_20mv_reads_one_percent` | Passes: 20 mV of differential error reads 1.00 %FS. |
