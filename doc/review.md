@@ -22,7 +22,7 @@ benches by `signoff sim`, or scratch decks where said.
 | C1 | `comp_offset` at the outermost tap pair (threshold 6g/7), with the midpoint pair as `offset_mid_mv` | Met. With the new comparator (SP against RP, SN against RN) the outermost pair's offset sigma over 20 draws is 3.64 mV at tt, 3.56 mV at ss_hot, 3.52 mV at ss_cold and 3.82 mV at ff_cold (`signoff sim --samples 20` at each corner), under the row's 10 mV and the plan's 5 mV. |
 | R1 | `comp_check` at every corner (own rows); the SNDR routine and `dc_fast`/`dc_slow`, which refuse a record with an output between levels at a clock rise and print `decision_margin_ns` | Met. The comparator alone meets every `comp_check` row at every corner (clean-clone run of 1fbd1d7): no undecided output, no wrong decision and no edge between decisions at 0, 10 uV and 1 mV from the trip point; decision at 1 mV 0.88 ns at tt, 1.55 ns at ss_hot, 1.42 ns at ss_cold, 0.54 ns at ff_cold (limit 2 ns); kickback at most 0.53 mV on the summing node and 1.36 mV on the taps. In the whole modulator the loosened tolerances first left latches at mid level and, once the steps were raised, set held latches the other way at the clock's rise; with `tb/strobe_steps.inc` every record of `dc_fast`, `dc_slow`, `startup_fast` and `startup_slow` at the four corners and of `sine_fast` and `sine_slow` at tt was taken and met in that run (`doc/notes.md` gives the 64-cycle runs behind the window). |
 | R2 | `settle_fast`, `settle_slow` take the switching DAC bit from a comparator strobed by the clock generator; `decision_margin_ns` in `dc_fast`, `dc_slow` | Met. On the extracted int1 `settle_fast` reads 33.3 to 50.7 ns over the corners (worst ss_hot, limit 55 ns) in `signoff run signoff/phasmid_int1.toml`. `dc_fast` at tt prints `decision_margin_ns` = 0.48 ns (D settled before PH2's rise); 40-cycle scratch runs (comparator before its nfets moved to L 0.18) gave 1.04 to 2.35 ns before PH2 for D and 0.83 to 1.99 ns for the DAC gates over the four corners. |
-| R3 | `make cost` on the final run; 64-cycle scratch runs for the cycle time; tight runs at gear's default tolerances | Partly met. Clean-clone run of 1fbd1d7: 31.5 minutes on 8 cores (aim 35) and 164.9 CPU-minutes (aim 150). Three measures were taken in turn: the loosened tolerances (about five times fewer points a cycle), the comparator at 25 MOSFETs with `comp_offset` strobed from a bench edge (4 to 5 s a draw against 53 s), and the extracted int1's fingers merged (412 transistors to 164, 37 % less CPU for the same iterations); the strobe window and the sine's tolerance of 20 took part of that back. The cycle time is 0.79 to 1.04 s against 0.8 s (DR6). The tight runs at tt did not show the asked agreement: `dc_fast` 0.067 %FS against 0.147 %FS (means one count of the 128-cycle average apart at most, the figure's resolution), `sine_fast` 74.8 dB against 79.6 dB, while 512-cycle records at tolerances of 20 and below scatter over 11 dB (`doc/notes.md`). All three stand in `signoff/pending`. |
+| R3 | `make cost` on the final run; 64-cycle scratch runs for the cycle time; tight runs at gear's default tolerances | Partly met. Clean-clone run of 1fbd1d7: 31.5 minutes on 8 cores (aim 35) and 164.9 CPU-minutes (aim 150); the final run of f21d1dc, the same decks on a machine a third slower, 39.7 minutes and 218.0 CPU-minutes (DR6). Three measures were taken in turn: the loosened tolerances (about five times fewer points a cycle), the comparator at 25 MOSFETs with `comp_offset` strobed from a bench edge (4 to 5 s a draw against 53 s), and the extracted int1's fingers merged (412 transistors to 164, 37 % less CPU for the same iterations); the strobe window and the sine's tolerance of 20 took part of that back. The cycle time is 0.79 to 1.04 s against 0.8 s (DR6). The tight runs at tt did not show the asked agreement: `dc_fast` 0.067 %FS against 0.147 %FS (means one count of the 128-cycle average apart at most, the figure's resolution), `sine_fast` 74.8 dB against 79.6 dB, while 512-cycle records at tolerances of 20 and below scatter over 11 dB (`doc/notes.md`). All three stand in `signoff/pending`. |
 | R4 | the decks | Done: `tb/sine.inc`, `tb/startup.inc`, `tb/settle.inc` and `tb/ota.inc` hold each family's body; the OTA figures at tt and ss_hot in both modes were identical before and after, but for the tail's saturation voltage, now read on its replica (at most 0.7 mV apart). |
 | R5 | `ota_fast`, `ota_slow` (both integrators); power rows | Met at the specification's corners. int2's OTA runs at 4 of int1's 17 fingers; fast-mode power at tt 0.785 mW (1.14 mW before), slow-mode power 0.150 mW, which meets the 0.18 mW stretch row. At the crossing ff, 125 C, 1.62 V the quarter-current OTA reads 47.35 dB in slow mode, under the 50 dB row (`doc/crossings.md`, listed in `signoff/pending`). |
 | R6 | the tree | Done: the documents live in `doc/`. |
