@@ -1,4 +1,5 @@
-"""DC transfer of the whole modulator on transistors: five DC inputs, 8 + 128 cycles each."""
+"""DC transfer of the whole modulator on transistors, five DC inputs of 8 + 128 cycles each, and
+the model at the same inputs with its blocks simulated in the same run."""
 
 import argparse
 import os
@@ -8,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+import model_bench
+import model_run
 import phasmid_meas as meas
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -129,6 +132,30 @@ def decision_margin_ns(raw, vdd):
     return 1e9 * min(margins)
 
 
+def dc_stimulus():
+    """Input of each cycle as the transistor run applies it: cycle n holds the level of its segment."""
+    levels = [INPUTS_V[0]] * WARMUP
+    for value in INPUTS_V:
+        levels += [value] * (SETTLE + AVERAGE)
+    return np.array(levels)
+
+
+def model_dc(folder, mode):
+    """Model means over the same strobes as the transistor windows: the code read at CLK rise
+    WARMUP + first was decided at the strobe of cycle WARMUP + first - 1."""
+    quant, integrators = model_bench.simulate_blocks(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                                     folder, mode)
+    vref = float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
+    params = model_run.parameters(quant, integrators, vref, noise=False)
+    codes = model_run.run(folder / "model", params, dc_stimulus(), name="dc")
+    means = []
+    for index, value in enumerate(INPUTS_V):
+        first = WARMUP + index * (SETTLE + AVERAGE) + SETTLE - 1
+        means.append(float(np.mean(meas.code_to_output(codes[first:first + AVERAGE]))))
+        print(f"input {value:+.3f} V: model mean output {means[-1]:+.5f} V", flush=True)
+    return means
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=sorted(MODES))
@@ -161,14 +188,18 @@ def main():
                 raise meas.RecordError(f"{WARMUP + len(codes)} cycles in the record, {WARMUP + first + AVERAGE} needed")
             means.append(float(np.mean(meas.code_to_output(window))))
             print(f"input {value:+.3f} V: mean output {means[-1]:+.5f} V", flush=True)
-        with open(folder / "dc_means.csv", "w") as table:
-            table.write("input_v,mean_output_v\n")
-            table.writelines(f"{value},{mean}\n" for value, mean in zip(INPUTS_V, means))
         margin = decision_margin_ns(read_raw(folder / "timing.raw"), vdd)
-    except (meas.RecordError, KeyError, ValueError) as error:
+
+        # the model on the same inputs, noise off, with blocks simulated here
+        model_means = model_dc(folder, options.mode)
+        with open(folder / "dc_means.csv", "w") as table:
+            table.write("input_v,mean_output_v,model_mean_output_v\n")
+            table.writelines(f"{value},{mean},{model}\n" for value, mean, model in zip(INPUTS_V, means, model_means))
+    except (meas.RecordError, KeyError, ValueError, OSError) as error:
         meas.fail(str(error))
     meas.say("tran_error_pct", meas.worst_error_pct(INPUTS_V, means))
     meas.say("decision_margin_ns", margin)
+    meas.say("agreement_pct", max(meas.percent_fs(model - mean) for model, mean in zip(model_means, means)))
 
 
 if __name__ == "__main__":
