@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG = signoff/phasmid.toml
 INT1 = signoff/phasmid_int1.toml
 
-.PHONY: setup sine check test layout extracted coupling signoff cost tables sine-slow-long sine-mismatch refs-first crossings clean
+.PHONY: setup sine check test layout extracted coupling signoff cost plots tables sine-slow-long sine-mismatch refs-first crossings clean
 
 # Install the Python packages that the scripts and tests import
 setup:
@@ -42,6 +42,14 @@ signoff:
 # CPU minutes of each bench of the last sign-off run
 cost:
 	$(PYTHON) scripts/cost.py
+
+# Datasheet plots from the last whole sign-off run; RUN names it in each title
+RUN ?= the last sign-off run
+SPEC = build/signoff/phasmid/spec
+plots:
+	$(PYTHON) scripts/plot_spectrum.py $(SPEC)/sine_fast/tt/thermo.txt doc/img/spectrum_tt.png --title "sine_fast at tt, extracted int1: $(RUN)"
+	$(PYTHON) scripts/plot_dc.py $(SPEC)/dc_fast/tt/dc_means.csv doc/img/dc_tt.png --title "dc_fast at tt, extracted int1 and model: $(RUN)"
+	$(PYTHON) scripts/plot_sweep.py $(SPEC) doc/img/sndr_sweep.png --title "model_fast and model_slow, model: $(RUN)"
 
 # Sizing tables from ngspice
 tables:

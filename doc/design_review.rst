@@ -5,7 +5,7 @@ The plan was reviewed before any circuit existed, by readers who had no part in 
 concrete cases by hand and with an ideal loop model. A second reading of the plan and the
 specification added case C1. The first whole circuit was then reviewed on its netlists,
 benches and runs (cases R1 to R6), and the plan for the drawn integrator and the model once
-more (case P5 here; P1 to P4 concern the model and the output logic). Every case below
+more (cases P1 to P5). Every case below
 changed the design; none eased a limit. The result of each test is kept in
 ``doc/review.md``.
 
@@ -143,3 +143,34 @@ changed the design; none eased a limit. The result of each test is kept in
        within 0.05 fF; the DAC units are measured in circuit on the extracted block.
      - ``scripts/dac_coupling.py`` on the extracted netlist, and the layout fault
        ``dac_route_under_top`` that it must catch.
+   * - P1
+     - The CI budget left out the model's own block simulations and the fault that reruns the
+       model: 64 model runs with seven comparators at 10 s each, and 32 more for the fault,
+       came to about 325 CPU-minutes.
+     - High
+     - The seven comparators bisected together in one deck, the DAC deck at longer steps with
+       the same accuracy, the OTA figures and the noise from one held-phase deck; each model
+       run within 0.6 CPU-minutes.
+     - ``make cost`` from the final run.
+   * - P2
+     - Comparator offsets could be divided by g twice, so a 10 mV offset would act as 280 mV
+       in w and the worst of 8 draws would fall from 74.3 to 67.8 dB.
+     - High
+     - Trip points, taps, offsets and the summing node all in summing-node volts; the model
+       divides by g only in its comparison.
+     - ``tests/test_model.py``: a 10 mV trip shift moves the threshold in w by 10 mV/g.
+   * - P3
+     - The DC agreement rows cannot see what the model adds, the leak formula was wrong, and
+       two of the suggested model faults failed no row.
+     - Medium
+     - ``sine_fast`` also runs the model on its own stimulus and prints the SNDR and
+       histogram differences as rows of the project's own; the pole is
+       1 - (Cs + C_DAC)/(Ci A); the model fault is one x1 summing unit left out, on
+       ``sndr_fast``.
+     - ``model_sine_sndr`` and ``model_sine_histogram`` at tt; the fault ``sum_x1_unit``.
+   * - P4
+     - An overload flag after four cycles at code 0 or 7 would be set inside the input range
+       (a -1 dBFS sine 12 to 45 times in 8192 cycles, a 0.9 V input 191 times in 2000).
+     - Medium
+     - The flag is set after 16 cycles in a row.
+     - The logic bench: the flag low at +-0.9 V and for a -1 dBFS sine, set at +-1.1 V.

@@ -258,3 +258,31 @@ The DC means differ by one count of the 128-cycle average or none (2.23 mV, 0.11
 resolution of the figure), so one pair of runs cannot show 0.05 %FS. The SNDRs differ by
 4.8 dB, less than the scatter of the shorter records above, so one pair of runs cannot show
 0.5 dB either.
+
+## Model against the transistor sine: one record is one draw
+The model run once on `sine_fast`'s stimulus at the strobe instant read 76.3 dB against the
+transistors' 79.6 dB (the record of the clean-clone run of f21d1dc, blocks simulated at tt).
+Moving the model's sampling instant by 0.5 ns at a time gave records from 74.7 to 84.9 dB:
+the loop is chaotic, so any difference of a fraction of a millivolt sends the code sequence its
+own way within a few cycles, and a 1024-cycle record with 13 noise bins in the band scatters by
+about 3 dB. The transistor record is one such draw. The sine post therefore takes the mean of
+eight model records with sampling instants spread over 3.5 ns around the strobe: 80.2 dB, a
+difference of 0.55 dB. The code histograms differ at the ends whatever the instant: the model
+counts 73 and 80 codes at 0 and 7 against the transistors' 49 and 53, and raising the model's
+outermost trip points by 5 % brings them to 58 and 65. The cause is not found; the row stands
+in `signoff/pending`.
+
+## Summing gain below the plan's
+The plan took g near 0.19 with seven comparator inputs on the summing node. The quantizer's
+gain deck reads g_u = 0.169 at tt (0.160 at ff_cold, 0.176 at ss_hot and ss_cold), with
+g_1/g_u within 0.2 % of 2 and g_2/g_u of 1. The ladder taps sit at k/21 V (14/84 of the
+references a step), which is 2kg/7 for g = 1/6, so the thresholds in w fall 1.3 % inside their
+ideal places at tt. A multi-bit quantizer's gain does not move the loop's noise transfer, and the
+model takes both the taps and the gains as simulated.
+
+## Model: DC gain from the measured Cs1
+`tb/dac_units.sp` reads Cs1 0.79 % above seven mean DAC units on the extracted int1, and the
+model takes it as measured, so its DC transfer has a gain of 1.008: at tt (`dc_fast` by
+`signoff sim`) its 128-cycle means were -0.8058 and +0.7857 V at -0.8 and +0.78 V, where the
+transistors gave -0.7991 and +0.78125 V, within a count of the inputs. The worst difference,
+0.33 %FS, meets `agree_fast`. Where the transistors lose the 0.8 % is not found.
