@@ -151,14 +151,16 @@ changed the design; none eased a limit. The result of each test is kept in
      - The seven comparators bisected together in one deck, the DAC deck at longer steps with
        the same accuracy, the OTA figures and the noise from one held-phase deck; each model
        run within 0.6 CPU-minutes.
-     - ``make cost`` from the final run.
+     - ``make cost`` from the final run: 0.38 to 0.40 CPU-minutes a model run; the whole CI
+       41.3 minutes and 238.4 CPU-minutes, over its 200 (listed as pending).
    * - P2
      - Comparator offsets could be divided by g twice, so a 10 mV offset would act as 280 mV
        in w and the worst of 8 draws would fall from 74.3 to 67.8 dB.
      - High
      - Trip points, taps, offsets and the summing node all in summing-node volts; the model
        divides by g only in its comparison.
-     - ``tests/test_model.py``: a 10 mV trip shift moves the threshold in w by 10 mV/g.
+     - ``tests/test_model.py``: a 10 mV trip shift moves the threshold in w by 10 mV/g
+       (53.0 mV read against 52.6 mV). Passes.
    * - P3
      - The DC agreement rows cannot see what the model adds, the leak formula was wrong, and
        two of the suggested model faults failed no row.
@@ -168,9 +170,12 @@ changed the design; none eased a limit. The result of each test is kept in
        1 - (Cs + C_DAC)/(Ci A); the model fault is one x1 summing unit left out, on
        ``sndr_fast``.
      - ``model_sine_sndr`` and ``model_sine_histogram`` at tt; the fault ``sum_x1_unit``.
+       SNDR 0.55 dB apart (met), histogram 3.42 % apart against 2 % (pending); the fault is
+       caught on ``sndr_fast``.
    * - P4
      - An overload flag after four cycles at code 0 or 7 would be set inside the input range
        (a -1 dBFS sine 12 to 45 times in 8192 cycles, a 0.9 V input 191 times in 2000).
      - Medium
      - The flag is set after 16 cycles in a row.
      - The logic bench: the flag low at +-0.9 V and for a -1 dBFS sine, set at +-1.1 V.
+       No failed check in 11,627 cycles.

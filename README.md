@@ -3,13 +3,13 @@
 Phasmid is a second-order, 3-bit switched-capacitor delta-sigma modulator on SKY130 for the
 telemetry and current-sense path of a power-management chip. It converts a 2 Vpp differential
 input (common mode 0.8 V, references VREFP = 1.3 V and VREFN = 0.3 V) into a seven-wire
-thermometer code at the clock rate. Fast mode runs an 8 MHz clock for a 125 kHz band; slow
-mode (pin SLOW high) runs a 1 MHz clock for a 15.6 kHz band at one eighth of the OTA bias. Both
-modes use an oversampling ratio of 32.
-
-The loop uses input feedforward with a unity signal transfer function, so both integrators
-carry only shaped quantization noise. The input is sampled by bootstrapped NMOS switches onto
-the first integrator and also goes straight to the quantizer's passive summing node.
+thermometer code at the clock rate, and its output logic `phasmid_out` turns the code into a
+registered 3-bit word with an overload flag. Fast mode runs an 8 MHz clock for a 125 kHz band;
+slow mode (pin SLOW high) runs a 1 MHz clock for a 15.6 kHz band at one eighth of the OTA bias.
+Both modes use an oversampling ratio of 32. It reaches a peak SNDR of at least 72.2 dB in both
+modes at every corner over eight mismatch draws (model), and 79.6 dB for a -2 dBFS sine on
+transistors at typical, at 0.78 mW in fast mode and 0.15 mW in slow mode. The user guide is
+`doc/datasheet.md`.
 
     INP/INN ──┬── bootstrapped S/H ─► Σ ─► INT1 ──x1──► INT2 ──x2──┐
               │                       ▲      │                    │
@@ -18,6 +18,77 @@ the first integrator and also goes straight to the quantizer's passive summing n
                                       │                           │
                         7-unit MIM DAC ◄── D0..D6 ◄── 7 comparators against ladder taps
                         (VREFP/VREFN)                 (res_high_po, VREFP..VREFN)
+                                                          │
+                                               D0..D6 ─► phasmid_out ─► code[2:0], overload
+
+The loop uses input feedforward with a unity signal transfer function, so both integrators
+carry only shaped quantization noise. The input is sampled by bootstrapped NMOS switches onto
+the first integrator and also goes straight to the quantizer's passive summing node.
+
+## Results
+
+The figures are those of the whole sign-off in a clean clone (`.ci/run`, which runs `make
+check`) on commit 2099dff. The corners are those of the specification: tt (1.8 V, 27 C), ss_hot
+(1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). The first integrator is its
+extracted layout in every bench that holds it; the other blocks are schematics. "Model" is the
+real-number model (`model/phasmid_mod.sv`) with every block figure simulated in the same run at
+the corner and mismatch draw; "RTL" and "routed" are the output logic. "Run" names the bench of
+`signoff/phasmid.toml` (or of `signoff/phasmid_int1.toml` where marked); "worst" is the worst
+corner.
+
+| row | limit | result | worst | view | run |
+|---|---|---|---|---|---|
+| sndr_fast: peak SNDR, fast mode, 8 draws at each corner (stretch 72 dB) | at least 66 dB | 72.50 dB (72.50 to 78.10 dB), stretch met | tt, draw 8 | model | `model_fast` |
+| sndr_slow: peak SNDR, slow mode, 8 draws at each corner | at least 66 dB | 72.25 dB (72.25 to 78.53 dB) | tt, draw 8 | model | `model_slow` |
+| sine_tt: SNDR, fast mode, -2 dBFS sine, 1024 cycles | at least 66 dB | 79.6 dB (SNR 81.6 dB, THD -81.3 dB) | tt only | extracted int1 | `sine_fast` |
+| power_fast | at most 2 mW | 0.779 mW | tt only | extracted int1 | `sine_fast` |
+| power_slow (stretch 0.18 mW) | at most 0.3 mW | 0.150 mW, stretch met | tt only | extracted int1 | `sine_slow` |
+| ota_gain_fast, ota_gain_slow | at least 50 dB | 56.9 dB, 58.5 dB | ss_hot | extracted int1 | `ota_fast`, `ota_slow` |
+| pm_dm_fast, pm_dm_slow | at least 60 deg | 83.0 deg, 83.5 deg | ss_hot | extracted int1 | `ota_fast`, `ota_slow` |
+| pm_cm_fast, pm_cm_slow | at least 60 deg | 81.9 deg, 84.0 deg | ss_cold | extracted int1 | `ota_fast`, `ota_slow` |
+| settle_fast, settle_slow | at most 55 ns, 440 ns | 50.7 ns, 311 ns | ss_hot | extracted int1 | `settle_fast`, `settle_slow` |
+| int1_settle_fast | at most 55 ns | 50.7 ns | ss_hot | extracted int1 | `settle_fast` of `phasmid_int1.toml` |
+| comp_offset: sigma of 20 draws, outermost pair | at most 10 mV | 3.82 mV (3.52 to 3.64 mV elsewhere) | ff_cold | schematic | `comp_offset` |
+| sampler_thd, -1 dBFS at 100 kHz | at most -74 dBc | -125.8 dBc | ss_hot | extracted int1 | `sampler` |
+| startup_fast | at most 1 %FS | 0.22 %FS (0 at tt, ss_hot, ss_cold) | ff_cold | extracted int1 | `startup_fast` |
+| startup_slow | at most 1 %FS | 0.22 %FS (0 at ss_cold, ff_cold) | tt, ss_hot | extracted int1 | `startup_slow` |
+| dc_fast | at most 1 %FS | 0.147 %FS (0.063 to 0.067 elsewhere) | tt | extracted int1 | `dc_fast` |
+| dc_slow | at most 1 %FS | 0.174 %FS (0.085 at ss_hot, 0.147 at ss_cold) | tt, ff_cold | extracted int1 | `dc_slow` |
+| agree_fast: model against transistors, five DC inputs | at most 1 %FS | 0.446 %FS (0.335 elsewhere) | ss_hot | model, extracted int1 | `dc_fast` |
+| agree_slow | at most 1 %FS | 0.558 %FS (0.335 to 0.446 elsewhere) | ff_cold | model, extracted int1 | `dc_slow` |
+| logic_bench: failed checks around the model | 0 | 0 in 11,627 cycles | one run | RTL and model | `logic` |
+| logic_reset: unknown outputs after reset | 0 | 0 | one run | RTL | `logic` |
+| flow_setup, flow_hold: slack at 8 MHz, 5 % derate | at least 0 ns | 52.17 ns, 0.25 ns | slow, fast Liberty | routed | `flow` |
+| flow_route: violations after detailed routing | 0 | 0 | one run | routed | `flow` |
+| model_sine_sndr (own): model on the sine's stimulus | at most 1 dB | 0.55 dB (model 80.19 dB, transistors 79.64 dB) | tt only | model, extracted int1 | `sine_fast` |
+| model_sine_histogram (own): largest code-count difference | at most 2 % | 3.42 %, missed (`signoff/pending`) | tt only | model, extracted int1 | `sine_fast` |
+
+The model's noise is an estimate from `.noise` (288 to 290 uV rms a sample at tt, referred to the
+input), not a transient noise simulation. `dc_fast` and `dc_slow` also print
+`decision_margin_ns`, the least time over the run from a comparator output edge to the
+following PH2 rise: 0.81, 0.0016, 0.44 and 0.38 ns in fast mode and 0.98, -0.071, 0.53 and
+0.28 ns in slow mode at tt, ss_hot, ss_cold and ff_cold. At ss_hot the slowest decision of the
+run lands at PH2's rise, in slow mode 71 ps after it; the settling benches take their DAC bit
+from a comparator strobed by the clock generator, and `settle_slow` at ss_hot (311 ns) leaves
+189 ns of the 500 ns phase. The comparator rows (`comp_check`, the project's own) are met at
+every corner, with a decision at 1 mV within 1.55 ns (limit 2 ns) and kickback within 0.53 mV
+on the summing node and 1.36 mV on the taps. The crossings of the specification's ranges, run
+once outside CI, are in `doc/crossings.md`; two rows missed there are listed in
+`signoff/pending`.
+
+The whole run took 41.3 minutes on 8 cores and 238.4 CPU-minutes (`make cost`), over the plan's
+200 CPU-minutes (`signoff/pending`). The spectrum, the DC transfer and the model's SNDR against
+amplitude of that run were plotted by `make plots`:
+
+![Output spectrum, sine_fast at tt](doc/img/spectrum_tt.png)
+
+![DC transfer, dc_fast at tt, transistors and model](doc/img/dc_tt.png)
+
+![Peak SNDR against amplitude, model](doc/img/sndr_sweep.png)
+
+The block figures at tt and the design review's tests are in `doc/review.md`.
+
+## Blocks
 
 Every block is a hand-written SPICE subcircuit under `ip/`, sized from the gm/ID and delay
 tables under `sizing/tables/` that `make tables` regenerates with ngspice. The first integrator
@@ -40,6 +111,17 @@ row agrees within 0.001 ns at every corner) and took 37 % less CPU in a 64-cycle
 | `phasmid_bias` | OTA bias chain from a 10 µA input; SLOW divides the OTA currents by 8 |
 | `phasmid_ota`, `phasmid_cmfb`, `phasmid_bootsw` | sub-blocks included by the integrators |
 | `phasmid_quant`, `phasmid_mod` | the quantizer level and the whole modulator |
+| `phasmid_out` (`rtl/`) | output logic: D0..D6 registered on CLK's rise, counted into a 3-bit code, registered again; overload flag after 16 codes in a row at 0 or 7; active-low reset |
+| `phasmid_model` (`model/`) | real-number SystemVerilog model of the loop, one clock cycle a step, in Icarus |
+
+The model takes, for one corner and one mismatch draw, the summing gains and the seven
+comparators' trip points at their taps (`tb/model_quant_*.sp`), the OTAs' gain, settling time
+constant, slew and swing, the fourteen DAC units and Cs1 and Ci1 in circuit on the extracted
+first integrator, and the sampled noise estimated from `.noise` (`tb/model_int_*.sp`). The
+command benches `model_fast` and `model_slow` (`scripts/model_bench.py`) simulate those blocks
+and then run the model over an amplitude sweep from -40 to -0.5 dBFS, 8192 cycles each. The
+output logic is synthesised, placed and routed by the kit's stock OpenROAD flow on sky130hd
+(`scripts/flow_bench.py`, `flow/`).
 
 ## Ports of phasmid_mod
 
@@ -53,60 +135,11 @@ row agrees within 0.001 ns at every corner) and took 37 % less CPU in a 64-cycle
 | SLOW | input | high for slow mode |
 | D0..D6 | output | thermometer code, D0 the lowest threshold; sample on CLK's rising edge |
 
+`phasmid_out` takes CLK, an active-low reset `rst_n` and D0..D6, and gives `code[2:0]` and
+`overload` (`doc/datasheet.md`).
+
 Power up VDD before, or together with, the references and the input: a pin driven above the
 supply forward-biases the PMOS drains into their wells.
-
-## Results
-
-The figures are those of the whole sign-off in a clean clone (`.ci/run`, which runs `make
-check`) on commit 1fbd1d7; the final run, on f21d1dc, whose decks simulate the same, gave the
-same figures. The corners are those of the specification: tt (1.8 V, 27 C), ss_hot
-(1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). The first integrator is its
-extracted layout in every bench that holds it (Magic's netlist in `signoff/phasmid_int1.toml`,
-the same with each transistor's fingers merged in `signoff/phasmid.toml`); the other blocks are
-schematics. "Run" names the bench of `signoff/phasmid.toml` (or of `signoff/phasmid_int1.toml`
-where marked) that made the figure; "worst" is the worst corner.
-
-| row | limit | result | worst | view | run |
-|---|---|---|---|---|---|
-| sine_tt: SNDR, fast mode, -2 dBFS sine, 1024 cycles | at least 66 dB | 79.6 dB (SNR 81.6 dB, THD -81.3 dB) | tt only | extracted int1 | `sine_fast` |
-| power_fast | at most 2 mW | 0.779 mW | tt only | extracted int1 | `sine_fast` |
-| power_slow (stretch 0.18 mW) | at most 0.3 mW | 0.150 mW, stretch met | tt only | extracted int1 | `sine_slow` |
-| ota_gain_fast, ota_gain_slow | at least 50 dB | 56.9 dB, 58.5 dB | ss_hot | extracted int1 | `ota_fast`, `ota_slow` |
-| pm_dm_fast, pm_dm_slow | at least 60 deg | 83.0 deg, 83.5 deg | ss_hot | extracted int1 | `ota_fast`, `ota_slow` |
-| pm_cm_fast, pm_cm_slow | at least 60 deg | 81.9 deg, 84.0 deg | ss_cold | extracted int1 | `ota_fast`, `ota_slow` |
-| settle_fast, settle_slow | at most 55 ns, 440 ns | 50.7 ns, 311 ns | ss_hot | extracted int1 | `settle_fast`, `settle_slow` |
-| int1_settle_fast | at most 55 ns | 50.7 ns | ss_hot | extracted int1 | `settle_fast` of `phasmid_int1.toml` |
-| comp_offset: sigma of 20 draws, outermost pair | at most 10 mV | 3.82 mV (3.52-3.64 mV elsewhere) | ff_cold | schematic | `comp_offset` |
-| sampler_thd, -1 dBFS at 100 kHz | at most -74 dBc | -125.8 dBc | ss_hot | extracted int1 | `sampler` |
-| startup_fast | at most 1 %FS | 0.22 %FS (0 at tt, ss_hot, ss_cold) | ff_cold | extracted int1 | `startup_fast` |
-| startup_slow | at most 1 %FS | 0.22 %FS (0 at ss_cold, ff_cold) | tt, ss_hot | extracted int1 | `startup_slow` |
-| dc_fast | at most 1 %FS | 0.147 %FS (0.063-0.067 elsewhere) | tt | extracted int1 | `dc_fast` |
-| dc_slow | at most 1 %FS | 0.174 %FS (0.085 at ss_hot, 0.147 at ss_cold) | tt, ff_cold | extracted int1 | `dc_slow` |
-| sndr_fast, sndr_slow, agree_fast, agree_slow | | not built yet: they need the model | | | |
-
-`dc_fast` and `dc_slow` also print `decision_margin_ns`, the least time over the run from a
-comparator output edge to the following PH2 rise: 0.81, 0.0016, 0.44 and 0.38 ns in fast mode and
-0.98, -0.071, 0.53 and 0.28 ns in slow mode at tt, ss_hot, ss_cold and ff_cold. At ss_hot the
-slowest decision of the run lands at PH2's rise, in slow mode 71 ps after it. The settling
-benches take their DAC bit from a comparator strobed by the clock generator at 1 mV overdrive,
-and `settle_slow` at ss_hot (311 ns) leaves 189 ns of the 500 ns phase.
-
-The comparator rows (`comp_check`, the project's own) are met at every corner: no undecided or
-wrong decision and no output edge between decisions at 0, 10 uV and 1 mV from the trip point,
-a decision at 1 mV within 1.55 ns (limit 2 ns), and kickback within 0.55 mV on the summing node
-and 1.4 mV on the taps. The crossings of the specification's ranges, run once outside CI, are in
-`doc/crossings.md`; two rows missed there are listed in `signoff/pending`.
-
-The spectrum of the clean-clone run's sine at tt (extracted int1) was plotted by
-`python3 scripts/plot_spectrum.py` from its thermometer record, and its DC transfer at tt by
-`python3 scripts/plot_dc.py` from its `dc_means.csv`:
-
-![Output spectrum, sine_fast at tt](doc/img/spectrum_tt.png)
-
-![DC transfer, dc_fast at tt](doc/img/dc_tt.png)
-
-The block figures at tt and the design review's tests are in `doc/review.md`.
 
 ## What you need
 
@@ -115,6 +148,8 @@ The block figures at tt and the design review's tests are in `doc/review.md`.
 - Python 3 with numpy, scipy, pytest, matplotlib and gdstk (`requirements.txt`; `make setup`
   installs them)
 - Magic, netgen and KLayout, which `signoff` calls for DRC, LVS and extraction
+- Icarus Verilog (13 was used) for the model and the logic benches, and OpenROAD with
+  OpenROAD-flow-scripts under `$FLOW_HOME` and Yosys for the flow
 
 ## Running it
 
@@ -132,9 +167,8 @@ Both commands do their own set-up on a fresh machine. `make layout` writes
 `build/layout/phasmid_int1.gds`; `make extracted` extracts it with Magic (through `signoff
 extract`) and writes the same netlist with each transistor's fingers merged into one instance,
 which the whole-modulator benches simulate; `make coupling` checks the DAC routes on Magic's
-netlist; `make
-cost` prints the CPU minutes of each bench of the last sign-off run, and `make tables`
-regenerates the sizing tables. `signoff sim signoff/phasmid.toml BENCH --corner CORNER` runs one
+netlist; `make cost` prints the CPU minutes of each bench of the last sign-off run, `make plots`
+redraws the plots from it, and `make tables` regenerates the sizing tables. `signoff sim signoff/phasmid.toml BENCH --corner CORNER` runs one
 bench at one corner while you work. Longer runs outside CI are make targets: `sine-slow-long`,
 `sine-mismatch` (the transistor sine in two fixed-seed mismatch draws: 76.9 and 73.0 dB at tt,
 `doc/review.md`), `refs-first` and `crossings`.
@@ -143,9 +177,11 @@ bench at one corner while you work. Longer runs outside CI are make targets: `si
 
 `signoff run signoff/phasmid.toml` runs every bench of the configuration at the corners of the
 specification and judges each figure against the locked limits in `signoff/phasmid.limits.toml`
-and the project's own rows (the comparator check). `signoff run signoff/phasmid_int1.toml`
+and the project's own rows (the comparator check and the model against the transistor sine). `signoff run signoff/phasmid_int1.toml`
 judges the drawn first integrator alone: DRC, LVS, extraction, its settling row on the extracted
-netlist and the layout fault.
+netlist and the layout fault. The planted faults are patches under `tests/faults/`, applied
+to a copy by the faults check: one in the bias decode, one summing unit left out, one DAC route
+in the layout, and one in the output logic.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure stands in `signoff/pending`, the list of what is not met or not built yet, with its
 reason and, for a missed row, its best figure.

@@ -97,7 +97,46 @@ at ±1.1 V. While rst_n is low, code reads 3 and the flag is low.
 
 ## Performance
 
-@RESULTS@
+The figures below come from one run of the whole sign-off in a clean clone of commit 2099dff
+(`.ci/run`). Every row holds at the four corners of the specification unless it names one:
+tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C).
+"Extracted int1" means the drawn first integrator's extracted netlist with the other blocks as
+schematics; "model" means the real-number model with every block figure simulated in the same
+run at that corner and mismatch draw. The rows marked "own" are the project's checks of the model
+against the transistors, beyond the specification.
+
+| row | limit | result | worst | view | run |
+|---|---|---|---|---|---|
+| sndr_fast: peak SNDR, fast mode, 8 draws at each corner (stretch 72 dB) | at least 66 dB | 72.50 dB (72.50 to 78.10 dB), stretch met | tt, draw 8 | model | `model_fast` |
+| sndr_slow: peak SNDR, slow mode, 8 draws at each corner | at least 66 dB | 72.25 dB (72.25 to 78.53 dB) | tt, draw 8 | model | `model_slow` |
+| sine_tt: SNDR, fast mode, -2 dBFS sine, 1024 cycles | at least 66 dB | 79.6 dB (SNR 81.6 dB, THD -81.3 dB) | tt only | extracted int1 | `sine_fast` |
+| power_fast | at most 2 mW | 0.779 mW | tt only | extracted int1 | `sine_fast` |
+| power_slow (stretch 0.18 mW) | at most 0.3 mW | 0.150 mW, stretch met | tt only | extracted int1 | `sine_slow` |
+| ota_gain_fast, ota_gain_slow | at least 50 dB | 56.9 dB, 58.5 dB | ss_hot | extracted int1 | `ota_fast`, `ota_slow` |
+| pm_dm_fast, pm_dm_slow | at least 60 deg | 83.0 deg, 83.5 deg | ss_hot | extracted int1 | `ota_fast`, `ota_slow` |
+| pm_cm_fast, pm_cm_slow | at least 60 deg | 81.9 deg, 84.0 deg | ss_cold | extracted int1 | `ota_fast`, `ota_slow` |
+| settle_fast, settle_slow | at most 55 ns, 440 ns | 50.7 ns, 311 ns | ss_hot | extracted int1 | `settle_fast`, `settle_slow` |
+| int1_settle_fast | at most 55 ns | 50.7 ns | ss_hot | extracted int1 | `settle_fast` of `phasmid_int1.toml` |
+| comp_offset: sigma of 20 draws, outermost pair | at most 10 mV | 3.82 mV (3.52 to 3.64 mV elsewhere) | ff_cold | schematic | `comp_offset` |
+| sampler_thd, -1 dBFS at 100 kHz | at most -74 dBc | -125.8 dBc | ss_hot | extracted int1 | `sampler` |
+| startup_fast | at most 1 %FS | 0.22 %FS (0 at tt, ss_hot, ss_cold) | ff_cold | extracted int1 | `startup_fast` |
+| startup_slow | at most 1 %FS | 0.22 %FS (0 at ss_cold, ff_cold) | tt, ss_hot | extracted int1 | `startup_slow` |
+| dc_fast | at most 1 %FS | 0.147 %FS (0.063 to 0.067 elsewhere) | tt | extracted int1 | `dc_fast` |
+| dc_slow | at most 1 %FS | 0.174 %FS (0.085 at ss_hot, 0.147 at ss_cold) | tt, ff_cold | extracted int1 | `dc_slow` |
+| agree_fast: model against transistors, five DC inputs | at most 1 %FS | 0.446 %FS (0.335 elsewhere) | ss_hot | model, extracted int1 | `dc_fast` |
+| agree_slow | at most 1 %FS | 0.558 %FS (0.335 to 0.446 elsewhere) | ff_cold | model, extracted int1 | `dc_slow` |
+| logic_bench: failed checks around the model | 0 | 0 in 11,627 cycles | one run | RTL and model | `logic` |
+| logic_reset: unknown outputs after reset | 0 | 0 | one run | RTL | `logic` |
+| flow_setup, flow_hold: slack at 8 MHz, 5 % derate | at least 0 ns | 52.17 ns, 0.25 ns | slow, fast Liberty | routed | `flow` |
+| flow_route: violations after detailed routing | 0 | 0 | one run | routed | `flow` |
+| model_sine_sndr (own): model on the sine's stimulus | at most 1 dB | 0.55 dB (model 80.19 dB, transistors 79.64 dB) | tt only | model, extracted int1 | `sine_fast` |
+| model_sine_histogram (own): largest code-count difference | at most 2 % | 3.42 %, missed (listed in `signoff/pending`) | tt only | model, extracted int1 | `sine_fast` |
+
+The model's peak SNDR is 72.25 dB in the worst of its 64 runs (two modes, four corners, eight
+draws). With the comparator offsets set to zero in the same draws the mean over each corner's
+draws moves by at most 0.7 dB, and the worst draw of each corner by 2.2 to 5.0 dB, so the
+untrimmed offsets are the largest single cost. The transistor sine at tt reads 79.6 dB; the model on the same stimulus
+reads 80.2 dB as the mean of eight sampling instants, whose records scatter by 3.4 dB.
 
 ## Noise
 
@@ -105,11 +144,35 @@ ngspice has no periodic noise analysis, and its devices make no noise in a trans
 noise of this clocked circuit is an estimate. The model benches take it from `.noise` of the
 first integrator held in each phase: the sampled kT/C of Cs1 and the OTA's noise over its
 bandwidth, referred to the input and added to every sample as a seeded random value.
-@NOISE@
+The estimate is 288 to 290 µV rms a sample at tt in fast mode (311 to 312 µV at ss_hot, 235 to
+238 µV at ss_cold) and 280 to 283 µV in slow mode, referred to the differential input. Spread
+evenly over the Nyquist band it leaves 1/32 of that power in the signal band, which alone would limit the
+SNR of a -2 dBFS sine to about 81 dB. The transistor sine is a noiseless transient, so its
+79.6 dB holds no circuit noise.
 
 ## Plots
 
-@PLOTS@
+Each plot was drawn by `make plots` from the clean-clone run of 2099dff, and its title names
+the run.
+
+The output spectrum of the -2 dBFS sine at tt, on transistors with the first integrator
+extracted, 1024 cycles after 32 (`sine_fast`):
+
+![Output spectrum](img/spectrum_tt.png)
+
+The model's SNDR against input amplitude in both modes, every draw at tt and the worst run of all
+corners and draws (`model_fast`, `model_slow`):
+
+![SNDR against amplitude](img/sndr_sweep.png)
+
+The DC transfer at tt, the 128-cycle mean code of the transistors and of the model at five
+inputs, and their errors (`dc_fast`):
+
+![DC transfer](img/dc_tt.png)
+
+The drawn first integrator, from `layout/phasmid_int1.py` (`make layout`):
+
+![Layout of phasmid_int1](img/int1_layout.png)
 
 ## Limitations
 
