@@ -10,7 +10,6 @@ than the OTA can give and its return."""
 import argparse
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,6 +17,7 @@ import numpy as np
 
 import phasmid_meas as meas
 import settle_post
+import spice_deck as deck
 
 ROOT = Path(__file__).resolve().parents[1]
 DAC_DECK = "model_int_dac.sp"
@@ -50,61 +50,8 @@ FIGURES = ("a1", "a2", "tau1_ns", "tau2_ns", "slew1_v_per_us", "slew2_v_per_us",
            "cs1_n_ff", "ci1_ff")
 
 
-class IntError(meas.RecordError):
-    """A deck that failed, or a record that is missing, garbled or out of sense."""
-
-
-# Decks and ngspice
-
-def write_deck(folder, deck, header, netlist, params=""):
-    """Copy a deck of tb/ into the folder with the header, the cells and its parameters after the title."""
-    source = ROOT / "tb" / deck
-    for path in (source, Path(header), Path(netlist)):
-        if not path.is_file():
-            raise IntError(f"{path}: no such file")
-    lines = source.read_text().splitlines()
-    top = [lines[0], f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
-    if params:
-        top.append(f".param {params}")
-    (Path(folder) / deck).write_text("\n".join(top + lines[1:] + [".end"]) + "\n")
-    return deck
-
-
-def log_trouble(text):
-    """Lines of an ngspice log that show an error, an aborted analysis or a failed measure."""
-    trouble = []
-    for line in text.splitlines():
-        low = line.strip().lower()
-        if (low.startswith(("error", "fatal")) or "aborted" in low or "without convergence" in low
-                or "timestep too small" in low or low.endswith("failed!")):
-            trouble.append(line.strip())
-    return trouble
-
-
-def run_deck(folder, deck):
-    """Run one deck in batch mode; its log goes beside it. Returns the standard output."""
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + "\n" + done.stderr
-    (Path(folder) / (Path(deck).stem + ".log")).write_text(text)
-    trouble = log_trouble(text)
-    if done.returncode or trouble:
-        raise IntError(f"{deck}: ngspice failed ({done.returncode}): {trouble[:3]}")
-    return done.stdout
-
-
-def figure(text, name):
-    """The value of a `name = value` line that the deck printed once."""
-    values = [line.split("=", 1)[1].strip() for line in text.splitlines()
-              if "=" in line and line.split("=", 1)[0].strip() == name]
-    if len(values) != 1:
-        raise IntError(f"'{name}' printed {len(values)} times")
-    try:
-        value = float(values[0])
-    except ValueError as error:
-        raise IntError(f"{name}: {error}") from error
-    if not math.isfinite(value):
-        raise IntError(f"{name} = {value}")
-    return value
+class IntError(deck.DeckError):
+    """A record that is missing, garbled or out of sense."""
 
 
 def read_vectors(path, count):
@@ -123,23 +70,23 @@ def dac_figures(text):
 
     The bench prints each unit's and Cs1's error in percent against the mean unit, and the
     mean unit in fF; Ci1 per side is printed in fF."""
-    unit = figure(text, "dac_unit_ff")
+    unit = deck.figure(text, "dac_unit_ff")
     if not 150 < unit < 250:
         raise IntError(f"a mean unit of {unit} fF")
     result = {}
     for side in "pn":
-        result[f"dac_{side}_ff"] = [unit * (1 + figure(text, f"dac_{side}{k}_pct") / 100) for k in range(UNITS)]
-        result[f"cs1_{side}_ff"] = UNITS * unit * (1 + figure(text, f"cs_{side}_pct") / 100)
-        result[f"ci1_{side}_ff"] = figure(text, f"ci1_{side}_ff")
+        result[f"dac_{side}_ff"] = [unit * (1 + deck.figure(text, f"dac_{side}{k}_pct") / 100) for k in range(UNITS)]
+        result[f"cs1_{side}_ff"] = UNITS * unit * (1 + deck.figure(text, f"cs_{side}_pct") / 100)
+        result[f"ci1_{side}_ff"] = deck.figure(text, f"ci1_{side}_ff")
     for name in ("cs1_p_ff", "cs1_n_ff", "ci1_p_ff", "ci1_n_ff"):
         if abs(result[name] / (UNITS * unit) - 1) > 0.05:
             raise IntError(f"{name} = {result[name]:.6g}: more than 5 % from {UNITS} units")
     if any(abs(value / unit - 1) > 0.05 for side in "pn" for value in result[f"dac_{side}_ff"]):
         raise IntError("a DAC unit more than 5 % from the mean")
-    if not 0.95 < figure(text, "out_to_fb") < 1.05:
+    if not 0.95 < deck.figure(text, "out_to_fb") < 1.05:
         raise IntError("OUT did not follow FB in the Ci1 step")
     result["ci1_ff"] = (result["ci1_p_ff"] + result["ci1_n_ff"]) / 2
-    result["t_ph2_ns"] = figure(text, "t_ph2_ns")
+    result["t_ph2_ns"] = deck.figure(text, "t_ph2_ns")
     if not 0.3 * FAST_PERIOD < 1e-9 * result["t_ph2_ns"] < 0.5 * FAST_PERIOD:
         raise IntError(f"PH2 high for {result['t_ph2_ns']} ns of a {FAST_PERIOD * 1e9:g} ns period")
     return result
@@ -287,7 +234,7 @@ def simulate(header, netlist, folder, mode):
     (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
 
     print("blocks_int: DAC units, Cs1, Ci1 and PH2 in fast-mode timing", flush=True)
-    dac = dac_figures(run_deck(folder, write_deck(folder, DAC_DECK, header, netlist)))
+    dac = dac_figures(deck.run_deck(folder, deck.write_deck(folder, DAC_DECK, header, netlist)))
     cs_ff = (dac["cs1_p_ff"] + dac["cs1_n_ff"]) / 2
     print(f"blocks_int: unit {np.mean(dac['dac_p_ff'] + dac['dac_n_ff']):.4f} fF, Cs1 {cs_ff:.3f} fF, "
           f"Ci1 {dac['ci1_p_ff']:.3f} and {dac['ci1_n_ff']:.3f} fF, PH2 {dac['t_ph2_ns']:.3f} ns", flush=True)
@@ -295,7 +242,7 @@ def simulate(header, netlist, folder, mode):
     print(f"blocks_int: held integrators in {mode} mode", flush=True)
     for stale in folder.glob("held_*.txt"):
         stale.unlink()
-    run_deck(folder, write_deck(folder, HELD_DECK, header, netlist, held_params(mode)))
+    deck.run_deck(folder, deck.write_deck(folder, HELD_DECK, header, netlist, held_params(mode)))
     held = held_figures(folder, cs_ff, dac["ci1_ff"], TBACK * MODES[mode]["period"])
     print(f"blocks_int: OTA gains {held['a1']:.4g} and {held['a2']:.4g}, tau {held['tau1_ns']:.4g} and "
           f"{held['tau2_ns']:.4g} ns, noise {1e6 * held['noise_v']:.4g} uV (an estimate)", flush=True)

@@ -2,9 +2,10 @@
 
 import argparse
 import math
-import subprocess
 import sys
 from pathlib import Path
+
+import spice_deck as deck
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = 7
@@ -28,45 +29,11 @@ GAIN_NAMES = ("g_u", "g_1", "g_2")
 TRIP_FIELDS = ("kind", "drive", "node", "decision", "undecided", "tap")
 
 
-class QuantError(ValueError):
-    """A deck that failed, or a record that is missing, garbled or out of sense."""
+class QuantError(deck.DeckError):
+    """A record that is missing, garbled or out of sense."""
 
 
-# Decks and ngspice
-
-def write_deck(folder, deck, header, netlist, period, includes=()):
-    """Copy a deck of tb/ into the folder with the header, the cells and the period after its title."""
-    source = ROOT / "tb" / deck
-    for path in (source, Path(header), Path(netlist), *map(Path, includes)):
-        if not path.is_file():
-            raise QuantError(f"{path}: no such file")
-    lines = source.read_text().splitlines()
-    top = [lines[0], f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
-    top += [f".include {Path(path).resolve()}" for path in includes]
-    top.append(f".param period={period:.9g}")
-    (Path(folder) / deck).write_text("\n".join(top + lines[1:]) + "\n")
-    return Path(folder) / deck
-
-
-def log_trouble(stdout, stderr):
-    """Lines of an ngspice log that show an error, a failed measure or a missing vector."""
-    trouble = []
-    for line in (stdout + "\n" + stderr).splitlines():
-        text = line.strip().lower()
-        if text.startswith(("error", "fatal")) or "checkvalid" in text or text.endswith("failed!"):
-            trouble.append(line.strip())
-    return trouble
-
-
-def run_deck(folder, deck):
-    """Run one deck in batch mode; its log goes beside it. Returns the standard output."""
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    (Path(folder) / (Path(deck).stem + ".log")).write_text(done.stdout + done.stderr)
-    trouble = log_trouble(done.stdout, done.stderr)
-    if done.returncode or trouble:
-        raise QuantError(f"{deck}: ngspice failed ({done.returncode}): {trouble[:3]}")
-    return done.stdout
-
+# Records
 
 def records(text, tag, fields):
     """Rows of numbers from the lines that begin with tag; a garbled row fails.
@@ -110,18 +77,6 @@ def strobes(text):
             for period in periods for comparator in range(LEVELS)]
 
 
-def flag(text, name):
-    """The value of a `name = value` line that the deck printed once."""
-    values = [line.split("=", 1)[1].strip() for line in text.splitlines()
-              if line.split("=", 1)[0].strip() == name and "=" in line]
-    if len(values) != 1:
-        raise QuantError(f"'{name}' printed {len(values)} times")
-    try:
-        return float(values[0])
-    except ValueError as error:
-        raise QuantError(f"{name}: {error}") from error
-
-
 # Trip points
 
 def trip_points(text):
@@ -130,7 +85,7 @@ def trip_points(text):
     A rising or falling trip point lies between the node of the highest test of its kind decided
     0 and that of the lowest decided 1; the trip point is the mean of the two, and the tap the
     mean of its readings over the strobes."""
-    if flag(text, "finished") != 1:
+    if deck.figure(text, "finished") != 1:
         raise QuantError("the bisection did not finish within its periods")
     rows = strobes(text)
     taps, trips = [], []
@@ -221,15 +176,15 @@ def simulate(header, netlist, folder, mode):
     period = MODES[mode]
 
     say(f"blocks_quant {mode}: trip points of the seven comparators at {period * 1e9:g} ns")
-    write_deck(folder, TRIP_DECK, header, netlist, period)
-    text = run_deck(folder, TRIP_DECK)
+    text = deck.run_deck(folder, deck.write_deck(folder, TRIP_DECK, header, netlist, f"period={period:.9g}"))
     taps, trips, offsets = trip_points(text)
     periods = 1 + max(int(row[0]) for row in strobes(text))
     say(f"blocks_quant {mode}: {periods} strobes, offsets {' '.join(f'{1e3 * value:+.3f}' for value in offsets)} mV")
 
     say(f"blocks_quant {mode}: summing gains")
-    write_deck(folder, GAIN_DECK, header, netlist, period, [ROOT / "ip" / "phasmid_quant.spice"])
-    gains, zero = summing_gains(run_deck(folder, GAIN_DECK))
+    gain_deck = deck.write_deck(folder, GAIN_DECK, header, netlist, f"period={period:.9g}",
+                                [ROOT / "ip" / "phasmid_quant.spice"])
+    gains, zero = summing_gains(deck.run_deck(folder, gain_deck))
     say(f"blocks_quant {mode}: summing node at zero input {1e6 * zero:+.1f} uV")
     return {"tap_v": taps, "trip_v": trips, "offset_v": offsets, **gains}
 

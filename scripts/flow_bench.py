@@ -10,6 +10,8 @@ import sys
 import time
 from pathlib import Path
 
+import phasmid_meas as meas
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
 DESIGN = Path("sky130hd") / "phasmid_out" / "base"
@@ -104,14 +106,9 @@ def run_flow(folder):
 
 
 def main():
-    if os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    elif len(sys.argv) == 2:
-        folder = Path(sys.argv[1])
-    else:
-        print("usage: flow_bench.py FOLDER (or run by signoff, which sets SIGNOFF_DIR)", file=sys.stderr)
+    folder = meas.run_folder("flow_bench.py")
+    if folder is None:
         return 2
-    folder = folder.resolve()
     if (folder == ROOT or ROOT in folder.parents) and ROOT / "build" not in (folder, *folder.parents):
         print(f"flow bench: {folder} is in the checkout; give a folder outside it or under build/", file=sys.stderr)
         return 2

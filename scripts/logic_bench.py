@@ -1,10 +1,11 @@
 """Output logic in Icarus: the self-checking bench around the model, and the reset test."""
 
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+import phasmid_meas as meas
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ("rtl/phasmid_out.sv", "model/phasmid_mod.sv")
@@ -76,14 +77,9 @@ def run_bench(name, folder):
 
 
 def main():
-    if os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    elif len(sys.argv) == 2:
-        folder = Path(sys.argv[1])
-    else:
-        print("usage: logic_bench.py FOLDER (or run by signoff, which sets SIGNOFF_DIR)", file=sys.stderr)
+    folder = meas.run_folder("logic_bench.py")
+    if folder is None:
         return 2
-    folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
         main_counts = run_bench("phasmid_out_tb", folder)

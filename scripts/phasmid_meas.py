@@ -1,7 +1,9 @@
 """Phasmid measurements: thermometer records, SNDR, DC error and power."""
 
 import math
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -157,6 +159,17 @@ def worst_error_pct(inputs_v, means):
     if inputs_v.shape != means.shape or inputs_v.size == 0:
         raise ValueError("inputs and means differ in number")
     return max(percent_fs(mean * 1.0 - vin) for vin, mean in zip(inputs_v, means))
+
+
+def run_folder(script):
+    """The run folder: $SIGNOFF_DIR under signoff, or the one argument of a run by hand; None,
+    with a usage line, otherwise."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]).resolve()
+    if len(sys.argv) == 2:
+        return Path(sys.argv[1]).resolve()
+    print(f"usage: {script} FOLDER (or run by signoff, which sets SIGNOFF_DIR)", file=sys.stderr)
+    return None
 
 
 def say(name, value):

@@ -59,3 +59,4 @@ meas tran ph2fall when v(ph2)=$&half fall=3
 let t_ph2_ns = (ph2fall - ph2rise)*1e9
 echo "t_ph2_ns = $&t_ph2_ns"
 .endc
+.end

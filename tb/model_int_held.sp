@@ -143,3 +143,4 @@ let vo2 = v(o2p) - v(o2n)
 wrdata held_tran.txt vo1 vo2
 echo "held: steps written"
 .endc
+.end

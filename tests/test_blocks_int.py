@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import spice_deck
+
 import blocks_int
 
 CASES = Path(__file__).parent / "cases"
@@ -28,25 +30,25 @@ def test_units_cs1_ci1_and_ph2_from_a_tt_log():
 
 def test_missing_or_repeated_figure_fails():
     text = DAC_LOG.read_text()
-    with pytest.raises(blocks_int.IntError):
+    with pytest.raises(spice_deck.DeckError):
         blocks_int.dac_figures(text.replace("ci1_n_ff = 1357.45\n", ""))
-    with pytest.raises(blocks_int.IntError):
+    with pytest.raises(spice_deck.DeckError):
         blocks_int.dac_figures(text + "dac_p3_pct = 0.001\n")
-    with pytest.raises(blocks_int.IntError):
+    with pytest.raises(spice_deck.DeckError):
         blocks_int.dac_figures(text.replace("cs_p_pct = 0.788676", "cs_p_pct = nan"))
-    with pytest.raises(blocks_int.IntError):
+    with pytest.raises(spice_deck.DeckError):
         blocks_int.dac_figures(text.replace("t_ph2_ns = 60.119", "t_ph2_ns = 60,119"))
 
 
 def test_figures_out_of_sense_fail():
     text = DAC_LOG.read_text()
-    with pytest.raises(blocks_int.IntError):
+    with pytest.raises(spice_deck.DeckError):
         blocks_int.dac_figures(text.replace("dac_unit_ff = 193.255", "dac_unit_ff = 1.93255e-13"))
-    with pytest.raises(blocks_int.IntError):
+    with pytest.raises(spice_deck.DeckError):
         blocks_int.dac_figures(text.replace("ci1_p_ff = 1359.1", "ci1_p_ff = 679.5"))
-    with pytest.raises(blocks_int.IntError):
+    with pytest.raises(spice_deck.DeckError):
         blocks_int.dac_figures(text.replace("out_to_fb = 0.99884", "out_to_fb = -0.99884"))
-    with pytest.raises(blocks_int.IntError):
+    with pytest.raises(spice_deck.DeckError):
         blocks_int.dac_figures(text.replace("t_ph2_ns = 60.119", "t_ph2_ns = 120.2"))
 
 
@@ -60,10 +62,10 @@ def test_integration_window_follows_the_period():
 def test_trouble_in_a_log():
     text = "\n".join(["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
                       "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "held: AC written"])
-    assert blocks_int.log_trouble(text) == []
+    assert spice_deck.log_trouble(text) == []
     for line in ("Error: no such vector onoise_spectrum", "doAnalyses: Too many iterations without convergence",
                  "noise simulation(s) aborted", "meas tran ph2rise failed!", "ERROR: fatal error in ngspice"):
-        assert blocks_int.log_trouble(text + "\n" + line) == [line]
+        assert spice_deck.log_trouble(text + "\n" + line) == [line]
 
 
 def test_wrdata_record_is_read_and_checked(tmp_path):
@@ -74,7 +76,7 @@ def test_wrdata_record_is_read_and_checked(tmp_path):
     assert np.array_equal(read_scale, scale) and np.array_equal(vectors[:, 1], [4, 5, 6])
     rows[1, 2] = 101.0
     np.savetxt(tmp_path / "scales.txt", rows)
-    with pytest.raises(blocks_int.IntError):
+    with pytest.raises(spice_deck.DeckError):
         blocks_int.read_vectors(tmp_path / "scales.txt", 2)
     with pytest.raises(blocks_int.meas.RecordError):
         blocks_int.read_vectors(tmp_path / "good.txt", 3)
@@ -86,23 +88,23 @@ def test_deck_takes_header_cells_and_parameters_after_its_title(tmp_path):
     header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* header\n")
     cells.write_text("* cells\n")
-    name = blocks_int.write_deck(tmp_path, blocks_int.HELD_DECK, header, cells, blocks_int.held_params("slow"))
+    name = spice_deck.write_deck(tmp_path, blocks_int.HELD_DECK, header, cells, blocks_int.held_params("slow"))
     lines = (tmp_path / name).read_text().splitlines()
     assert lines[0].startswith("* model_int_held")
     assert lines[1] == f".include {header.resolve()}" and lines[2] == f".include {cells.resolve()}"
     assert lines[3].startswith(".param slow={vdd} period=1e-06 fnoise=122.070312 tslew=4e-08 tback=5e-07 ")
     assert lines[-1] == ".end"
-    with pytest.raises(blocks_int.IntError):
-        blocks_int.write_deck(tmp_path, blocks_int.DAC_DECK, tmp_path / "none.spice", cells)
+    with pytest.raises(spice_deck.DeckError):
+        spice_deck.write_deck(tmp_path, blocks_int.DAC_DECK, tmp_path / "none.spice", cells)
 
 
 # Gain, slew, clip level and tau
 
 def test_ota_gain_at_the_first_frequency():
     assert blocks_int.ota_gain([10, 100], [2.0, 1.9], [2e-3, 2e-3]) == pytest.approx(1000)
-    with pytest.raises(blocks_int.IntError):
+    with pytest.raises(spice_deck.DeckError):
         blocks_int.ota_gain([1e3, 1e4], [2.0, 1.9], [2e-3, 2e-3])
-    with pytest.raises(blocks_int.IntError):
+    with pytest.raises(spice_deck.DeckError):
         blocks_int.ota_gain([10, 100], [2e-3, 1.9], [2e-3, 2e-3])
 
 
@@ -135,14 +137,14 @@ def test_held_step_with_known_slew_clip_and_tau():
 
 
 def test_held_step_that_does_not_clip_or_goes_the_wrong_way_fails():
-    with pytest.raises(blocks_int.IntError):
+    with pytest.raises(spice_deck.DeckError):
         blocks_int.held_step(*held_record(clip=1.99))
     time, out, tback = held_record()
-    with pytest.raises(blocks_int.IntError):
+    with pytest.raises(spice_deck.DeckError):
         blocks_int.held_step(time, -out, tback)
-    with pytest.raises(blocks_int.IntError):
+    with pytest.raises(spice_deck.DeckError):
         blocks_int.held_step(*held_record(slew=5e6))
-    with pytest.raises(blocks_int.IntError):
+    with pytest.raises(spice_deck.DeckError):
         blocks_int.held_step(time[: len(time) // 2], out[: len(time) // 2], tback)
 
 
@@ -153,9 +155,9 @@ def test_power_law_integral():
     assert blocks_int.integrate(freq, 1 / freq ** 2) == pytest.approx(0.9)
     assert blocks_int.integrate(freq, 1 / freq) == pytest.approx(math.log(10))
     assert blocks_int.integrate(freq, np.full(3, 2.0)) == pytest.approx(18)
-    with pytest.raises(blocks_int.IntError):
+    with pytest.raises(spice_deck.DeckError):
         blocks_int.integrate(freq[::-1], np.ones(3))
-    with pytest.raises(blocks_int.IntError):
+    with pytest.raises(spice_deck.DeckError):
         blocks_int.integrate(freq, -np.ones(3))
 
 
@@ -188,7 +190,7 @@ def test_command_line_prints_every_figure(monkeypatch, capsys):
 
 def test_command_line_failure_prints_no_figure(monkeypatch, capsys):
     def fail(*args):
-        raise blocks_int.IntError("model_int_held.sp: ngspice failed")
+        raise spice_deck.DeckError("model_int_held.sp: ngspice failed")
     monkeypatch.setattr(blocks_int, "simulate", fail)
     monkeypatch.setattr("sys.argv", ["blocks_int.py", "slow", "--header", "h", "--netlist", "n", "--folder", "f"])
     with pytest.raises(SystemExit) as stop:

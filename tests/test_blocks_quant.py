@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+import spice_deck
+
 import blocks_quant as quant
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -77,13 +79,13 @@ def test_recorded_run_at_tt():
     ({(2, 0): {2: TAPS[0] + 0.0009}}, 1, "bracket of"),
 ])
 def test_bad_records_fail(changes, finished, message):
-    with pytest.raises(quant.QuantError, match=message):
+    with pytest.raises(spice_deck.DeckError, match=message):
         quant.trip_points(trip_text(changes=changes, finished=finished))
 
 
 def test_missing_period_fails():
     text = "\n".join(line for line in trip_text().splitlines() if not line.startswith('"node 3 '))
-    with pytest.raises(quant.QuantError, match="same periods"):
+    with pytest.raises(spice_deck.DeckError, match="same periods"):
         quant.trip_points(text)
 
 
@@ -91,7 +93,7 @@ def test_swapped_comparators_fail():
     # comparators 1 and 5 on each other's taps: the trip points no longer rise from D0 to D6
     taps = list(TAPS)
     taps[1], taps[5] = taps[5], taps[1]
-    with pytest.raises(quant.QuantError, match="do not rise"):
+    with pytest.raises(spice_deck.DeckError, match="do not rise"):
         quant.trip_points(trip_text(taps=taps))
 
 
@@ -100,7 +102,7 @@ def test_swapped_comparators_fail():
 def test_garbled_record_fails(old, new):
     text = trip_text()
     assert old in text
-    with pytest.raises(quant.QuantError):
+    with pytest.raises(spice_deck.DeckError):
         quant.trip_points(text.replace(old, new, 1))
 
 
@@ -142,27 +144,27 @@ def test_one_x1_unit_reads_half():
     ("", "no 'strobe' records"),
 ])
 def test_bad_gain_records_fail(text, message):
-    with pytest.raises(quant.QuantError, match=message):
+    with pytest.raises(spice_deck.DeckError, match=message):
         quant.summing_gains(text)
 
 
 def test_log_trouble():
     stdout = "strobe 0 1 2\nNo. of Data Rows : 12\n meas tran nd find sd at=1e-6 failed!\n"
     stderr = "simulation interrupted\nNote: Starting dynamic gmin stepping\nError: measure  nd  find(AT) : out of interval\n"
-    assert len(quant.log_trouble(stdout, stderr)) == 2
-    assert quant.log_trouble("doAnalyses: pause requested\n", "Warning from checkvalid: vector x is not available\n")
-    assert not quant.log_trouble("strobe 0 1\n", "simulation interrupted\ndoAnalyses: pause requested\n")
+    assert len(spice_deck.log_trouble(stdout + "\n" + stderr)) == 2
+    assert spice_deck.log_trouble("doAnalyses: pause requested\nWarning from checkvalid: vector x is not available\n")
+    assert not spice_deck.log_trouble("strobe 0 1\nsimulation interrupted\ndoAnalyses: pause requested\n")
 
 
 def test_deck_gets_header_cells_and_period(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* header\n")
     netlist.write_text("* cells\n")
-    deck = quant.write_deck(tmp_path, quant.TRIP_DECK, header, netlist, 1e-6).read_text().splitlines()
+    deck = spice_deck.write_deck(tmp_path, quant.TRIP_DECK, header, netlist, "period=1e-06").read_text().splitlines()
     assert deck[0].startswith("* model_quant_trip")
     assert deck[1:4] == [f".include {header.resolve()}", f".include {netlist.resolve()}", ".param period=1e-06"]
-    with pytest.raises(quant.QuantError, match="no such file"):
-        quant.write_deck(tmp_path, quant.GAIN_DECK, tmp_path / "missing.spice", netlist, 1e-6)
+    with pytest.raises(spice_deck.DeckError, match="no such file"):
+        spice_deck.write_deck(tmp_path, quant.GAIN_DECK, tmp_path / "missing.spice", netlist, "period=1e-06")
 
 
 def test_figure_lines():

@@ -119,7 +119,11 @@ comparators' trip points at their taps (`tb/model_quant_*.sp`), the OTAs' gain, 
 constant, slew and swing, the fourteen DAC units and Cs1 and Ci1 in circuit on the extracted
 first integrator, and the sampled noise estimated from `.noise` (`tb/model_int_*.sp`). The
 command benches `model_fast` and `model_slow` (`scripts/model_bench.py`) simulate those blocks
-and then run the model over an amplitude sweep from -40 to -0.5 dBFS, 8192 cycles each. The
+and then run the model over an amplitude sweep from -40 to -0.5 dBFS, 8192 cycles each. In slow
+mode the DAC units, Cs1, Ci1 and PH2's high time come from the same fast-timing deck, with PH2
+lengthened by half the difference of the periods, because the clock generator's delays do not
+depend on the period; one slow-timing run at tt agreed within 0.0017 % on the units and
+gave the same PH2 time. The OTA figures and the noise are simulated at the slow mode's bias. The
 output logic is synthesised, placed and routed by the kit's stock OpenROAD flow on sky130hd
 (`scripts/flow_bench.py`, `flow/`).
 
