@@ -31,13 +31,20 @@ def write_deck(folder, deck, header, netlist, params="", includes=()):
 
 def log_trouble(text):
     """Lines of an ngspice log that show an error, an aborted analysis, a failed measure or a
-    missing vector."""
+    missing vector.
+
+    A transient that a `stop when` condition pauses can report "too many iterations without
+    convergence" for the time point it was trying when it stopped, then "simulation
+    interrupted"; resumed, it takes that point again. Only that pair is left out."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
     trouble = []
-    for line in text.splitlines():
-        low = line.strip().lower()
-        if (low.startswith(("error", "fatal")) or "aborted" in low or "without convergence" in low
-                or "timestep too small" in low or "checkvalid" in low or low.endswith("failed!")):
-            trouble.append(line.strip())
+    for index, line in enumerate(lines):
+        low = line.lower()
+        paused = index + 1 < len(lines) and "simulation interrupted" in lines[index + 1].lower()
+        if (low.startswith(("error", "fatal")) or "aborted" in low or "timestep too small" in low
+                or "checkvalid" in low or low.endswith("failed!")
+                or ("without convergence" in low and not paused)):
+            trouble.append(line)
     return trouble
 
 

@@ -154,6 +154,12 @@ def test_log_trouble():
     assert len(spice_deck.log_trouble(stdout + "\n" + stderr)) == 2
     assert spice_deck.log_trouble("doAnalyses: pause requested\nWarning from checkvalid: vector x is not available\n")
     assert not spice_deck.log_trouble("strobe 0 1\nsimulation interrupted\ndoAnalyses: pause requested\n")
+    # a paused transient's last try, as the trip deck logged it at ss_cold; an operating point
+    # that fails is not followed by the interruption
+    paused = ("44: condition met: stop  when time > 1.375e-07\ndoAnalyses: Too many iterations without "
+              "convergence\n\ntran simulation interrupted\n45: condition met: stop  when time > 2.625e-07\n")
+    assert not spice_deck.log_trouble(paused)
+    assert spice_deck.log_trouble("doAnalyses: Too many iterations without convergence\nrun simulation(s) aborted\n")
 
 
 def test_deck_gets_header_cells_and_period(tmp_path):

@@ -286,3 +286,11 @@ model takes it as measured, so its DC transfer has a gain of 1.008: at tt (`dc_f
 `signoff sim`) its 128-cycle means were -0.8058 and +0.7857 V at -0.8 and +0.78 V, where the
 transistors gave -0.7991 and +0.78125 V, within a count of the inputs. The worst difference,
 0.33 %FS, meets `agree_fast`. Where the transistors lose the 0.8 % is not found.
+
+## Trip-point deck: a paused transient's message
+The trip-point deck stops its transient once a period with `stop when` and resumes it after
+altering its test sources. At ss_cold ngspice logged "too many iterations without convergence"
+at the first stop and then "simulation interrupted"; resumed, the transient took that time point
+again and every strobe decided as the bisection expects. A log check shared with the held-phase
+decks failed every ss_cold run on that line (clean-clone run of 3f7c7d4); it now leaves out that
+message only where the interruption follows it.
