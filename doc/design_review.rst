@@ -151,8 +151,8 @@ changed the design; none eased a limit. The result of each test is kept in
      - The seven comparators bisected together in one deck, the DAC deck at longer steps with
        the same accuracy, the OTA figures and the noise from one held-phase deck; each model
        run within 0.6 CPU-minutes.
-     - ``make cost`` from the final run: 0.38 to 0.40 CPU-minutes a model run; the whole CI
-       41.3 minutes and 238.4 CPU-minutes, over its 200 (listed as pending).
+     - ``make cost`` from the final run: 0.35 to 0.38 CPU-minutes a model run; the whole CI
+       39.1 minutes and 208.9 CPU-minutes, over its 200 (listed as pending).
    * - P2
      - Comparator offsets could be divided by g twice, so a 10 mV offset would act as 280 mV
        in w and the worst of 8 draws would fall from 74.3 to 67.8 dB.

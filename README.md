@@ -28,7 +28,7 @@ the first integrator and also goes straight to the quantizer's passive summing n
 ## Results
 
 The figures are those of the whole sign-off in a clean clone (`.ci/run`, which runs `make
-check`) on commit 2099dff. The corners are those of the specification: tt (1.8 V, 27 C), ss_hot
+check`) on commit 43a31df. The corners are those of the specification: tt (1.8 V, 27 C), ss_hot
 (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). The first integrator is its
 extracted layout in every bench that holds it; the other blocks are schematics. "Model" is the
 real-number model (`model/phasmid_mod.sv`) with every block figure simulated in the same run at
@@ -76,8 +76,9 @@ on the summing node and 1.36 mV on the taps. The crossings of the specification'
 once outside CI, are in `doc/crossings.md`; two rows missed there are listed in
 `signoff/pending`.
 
-The whole run took 41.3 minutes on 8 cores and 238.4 CPU-minutes (`make cost`), over the plan's
-200 CPU-minutes (`signoff/pending`). The spectrum, the DC transfer and the model's SNDR against
+The whole run took 39.1 minutes on 8 cores and 208.9 CPU-minutes (`make cost`), over the plan's
+200 CPU-minutes (`signoff/pending`); the run of 2099dff, which simulates the same and gave the
+same figures, took 41.3 minutes and 238.4 CPU-minutes. The spectrum, the DC transfer and the model's SNDR against
 amplitude of that run were plotted by `make plots`:
 
 ![Output spectrum, sine_fast at tt](doc/img/spectrum_tt.png)

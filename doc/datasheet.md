@@ -97,7 +97,7 @@ at ±1.1 V. While rst_n is low, code reads 3 and the flag is low.
 
 ## Performance
 
-The figures below come from one run of the whole sign-off in a clean clone of commit 2099dff
+The figures below come from one run of the whole sign-off in a clean clone of commit 43a31df
 (`.ci/run`). Every row holds at the four corners of the specification unless it names one:
 tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C).
 "Extracted int1" means the drawn first integrator's extracted netlist with the other blocks as
@@ -152,7 +152,7 @@ SNR of a -2 dBFS sine to about 81 dB. The transistor sine is a noiseless transie
 
 ## Plots
 
-Each plot was drawn by `make plots` from the clean-clone run of 2099dff, and its title names
+Each plot was drawn by `make plots` from the clean-clone run of 43a31df, and its title names
 the run.
 
 The output spectrum of the -2 dBFS sine at tt, on transistors with the first integrator

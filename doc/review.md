@@ -14,22 +14,22 @@ benches by `signoff sim`, or scratch decks where said.
 | DR3 | `tb/switch_ron.sp` at ss_cold over 0.3 V to 1.3 V (run with `sizing/corner_run.py`, not in CI) | Met for every switch in use. At ss_cold: bootstrapped input switch 44-54 Ohm (Ron times Cs1 0.07 ns against T/20 = 6.25 ns); int1's phase-2 switches 56 Ohm; nfet_01v8_lvt transmission gate 5/0.15 with 5/0.35 at most 4.38 kOhm at 0.9 V, 5.83 ns even into 1.33 pF, and the summing, int2 and CMFB gates drive 34-200 fF. For reference at 0.8 V: nfet_01v8 5/0.15 20.9 kOhm, nfet_01v8_lvt 2.19 kOhm, pfet_01v8 4/0.15 5.8 MOhm. |
 | DR4 | `ota_fast`, `ota_slow` print `tail_vsd` and `tail_vdsat` | Met. Tail source-drain voltage at ss_cold 0.648 V against a saturation voltage of 0.146 V in fast mode, 0.758 V against 0.065 V in slow mode. |
 | DR5 | `dc_fast` prints `decision_margin_ns`, the least time from a D edge after the strobe to PH2's rise | Met at the settling rows, not at every decision. Clean-clone run of 1fbd1d7: 0.81, 0.0016, 0.44 and 0.38 ns in fast mode and 0.98, -0.071, 0.53 and 0.28 ns in slow mode at tt, ss_hot, ss_cold and ff_cold: at ss_hot the slowest decision of a 712-cycle run reaches the DAC at PH2's rise, in slow mode 71 ps after it. `settle_fast` and `settle_slow` switch their DAC bit from a comparator strobed by the clock generator (R2) and are met at every corner; in slow mode at ss_hot 189 ns of the 500 ns phase are left. In the previous step it read -5.2 ns at ss_cold. |
-| DR6 | `sine_fast` prints `cpu_s_per_cycle`; the whole CI run is timed, `make cost` | Partly met. The clean-clone `.ci/run` of 1fbd1d7 took 1,888 s (31.5 minutes) on 8 cores and `make cost` counted 164.9 CPU-minutes (each run's wall time, eight at once), of which `dc_fast` and `dc_slow` take 98; `sine_fast` printed `cpu_s_per_cycle` = 1.29 there. That is within the 200 CPU-minutes of the whole plan and this step's 35 minutes, not within its 150 CPU-minutes. The final clean-clone run, of f21d1dc (the same decks, the same figures), took 2,380 s (39.7 minutes) and 218.0 CPU-minutes, `sine_fast` at 1.73 s a cycle: the machine ran about a third slower, and that run is over both the step's budget and the plan's 200. 66-cycle runs of `dc_fast` and `dc_slow` from that run's decks, two at once on the idle machine, took 0.92 to 1.04 s a cycle in fast mode and 0.79 to 0.89 s in slow mode over the four corners, against 0.8 s. With the model, the logic and the flow, the clean-clone run of 2099dff took 2,479 s (41.3 minutes, within the plan's 45) and 238.4 CPU-minutes, over the plan's 200 (P1). The earlier runs of the second step took 46 to 47 minutes and 217 to 226 CPU-minutes; the review's run of the previous step 174 minutes and 875 CPU-minutes. |
+| DR6 | `sine_fast` prints `cpu_s_per_cycle`; the whole CI run is timed, `make cost` | Partly met. The clean-clone `.ci/run` of 1fbd1d7 took 1,888 s (31.5 minutes) on 8 cores and `make cost` counted 164.9 CPU-minutes (each run's wall time, eight at once), of which `dc_fast` and `dc_slow` take 98; `sine_fast` printed `cpu_s_per_cycle` = 1.29 there. That is within the 200 CPU-minutes of the whole plan and this step's 35 minutes, not within its 150 CPU-minutes. The final clean-clone run, of f21d1dc (the same decks, the same figures), took 2,380 s (39.7 minutes) and 218.0 CPU-minutes, `sine_fast` at 1.73 s a cycle: the machine ran about a third slower, and that run is over both the step's budget and the plan's 200. 66-cycle runs of `dc_fast` and `dc_slow` from that run's decks, two at once on the idle machine, took 0.92 to 1.04 s a cycle in fast mode and 0.79 to 0.89 s in slow mode over the four corners, against 0.8 s. With the model, the logic and the flow, the clean-clone run of 43a31df took 2,346 s (39.1 minutes, within the plan's 45) and 208.9 CPU-minutes, over the plan's 200 (P1); that of 2099dff, the same simulations, 2,479 s and 238.4 CPU-minutes. The earlier runs of the second step took 46 to 47 minutes and 217 to 226 CPU-minutes; the review's run of the previous step 174 minutes and 875 CPU-minutes. |
 | DR7 | `settle_fast` at ss_hot prints `tau_ns` and `overshoot_pct` beside `settle_ns` | Row met, design target missed. On the extracted int1 at ss_hot `settle_ns` is 50.7 ns (limit 55 ns), tau 7.10 ns against the 5.5 ns target, slew 55.8 V/us against 60 V/us: the extracted virtual grounds and top plates carry 260 to 285 fF each. Listed in `signoff/pending`. |
-| DR8 | `model_fast` and `model_slow` print, in each of 8 draws at every corner, `peak_sndr_db` and `peak_sndr_no_offsets_db` (the same blocks with every trip point at its tap, at the amplitude of the peak) | Done, clean-clone run of 2099dff (model). Mean over the 8 draws with offsets as simulated and zeroed, fast mode: 75.50 and 76.07 dB at tt, 75.40 and 75.42 at ss_hot, 76.11 and 76.58 at ss_cold, 75.78 and 76.44 at ff_cold; slow mode: 75.59 and 75.34, 75.93 and 75.80, 76.18 and 76.04, 75.53 and 75.97. The offsets cost 0.0 to 0.7 dB on average; in the worst draw of each corner 2.2 to 5.0 dB (fast mode at tt 72.50 dB against 76.90 dB zeroed, slow mode at tt 72.25 against 77.21 dB), within the 2 to 5 dB that the plan sets aside. The comparators' largest offset in summing-node volts is 11.7 to 12.9 mV over the draws; g_u is 0.160 (ff_cold) to 0.176 (ss_hot). |
+| DR8 | `model_fast` and `model_slow` print, in each of 8 draws at every corner, `peak_sndr_db` and `peak_sndr_no_offsets_db` (the same blocks with every trip point at its tap, at the amplitude of the peak) | Done, clean-clone run of 43a31df (model). Mean over the 8 draws with offsets as simulated and zeroed, fast mode: 75.50 and 76.07 dB at tt, 75.40 and 75.42 at ss_hot, 76.11 and 76.58 at ss_cold, 75.78 and 76.44 at ff_cold; slow mode: 75.59 and 75.34, 75.93 and 75.80, 76.18 and 76.04, 75.53 and 75.97. The offsets cost 0.0 to 0.7 dB on average; in the worst draw of each corner 2.2 to 5.0 dB (fast mode at tt 72.50 dB against 76.90 dB zeroed, slow mode at tt 72.25 against 77.21 dB), within the 2 to 5 dB that the plan sets aside. The comparators' largest offset in summing-node volts is 11.7 to 12.9 mV over the draws; g_u is 0.160 (ff_cold) to 0.176 (ss_hot). |
 | DR9 | `tests/test_meas.py::test_20mv_reads_one_percent` | Passes: 20 mV of differential error reads 1.00 %FS. |
 | DR10 | `startup_fast`, `startup_slow` ramp the references and input with VDD; `make refs-first` applies them first | Partly met. The start-up rows ramp the references and input with VDD and are met at every corner (at most 0.22 %FS). With the references and input applied first (`refs_first` at tt by `signoff sim`, this step's final circuit), the steady currents at VDD = 0 are 14 uA (VREFP), 10 uA (VREFN), 0.54 mA (INP at 1.05 V, through the summing switches' wells) and 4 uA (INN); while VDD ramps, the pins' peak currents are 2.8 mA (VREFP), 4.9 mA (VREFN), 1.9 mA (INP) and 1.3 mA (INN), above the 1 mA aim, so the README asks for VDD first. The case stands in `signoff/pending`. |
 | C1 | `comp_offset` at the outermost tap pair (threshold 6g/7), with the midpoint pair as `offset_mid_mv` | Met. With the new comparator (SP against RP, SN against RN) the outermost pair's offset sigma over 20 draws is 3.64 mV at tt, 3.56 mV at ss_hot, 3.52 mV at ss_cold and 3.82 mV at ff_cold (`signoff sim --samples 20` at each corner), under the row's 10 mV and the plan's 5 mV. |
 | R1 | `comp_check` at every corner (own rows); the SNDR routine and `dc_fast`/`dc_slow`, which refuse a record with an output between levels at a clock rise and print `decision_margin_ns` | Met. The comparator alone meets every `comp_check` row at every corner (clean-clone run of 1fbd1d7): no undecided output, no wrong decision and no edge between decisions at 0, 10 uV and 1 mV from the trip point; decision at 1 mV 0.88 ns at tt, 1.55 ns at ss_hot, 1.42 ns at ss_cold, 0.54 ns at ff_cold (limit 2 ns); kickback at most 0.53 mV on the summing node and 1.36 mV on the taps. In the whole modulator the loosened tolerances first left latches at mid level and, once the steps were raised, set held latches the other way at the clock's rise; with `tb/strobe_steps.inc` every record of `dc_fast`, `dc_slow`, `startup_fast` and `startup_slow` at the four corners and of `sine_fast` and `sine_slow` at tt was taken and met in that run (`doc/notes.md` gives the 64-cycle runs behind the window). |
 | R2 | `settle_fast`, `settle_slow` take the switching DAC bit from a comparator strobed by the clock generator; `decision_margin_ns` in `dc_fast`, `dc_slow` | Met. On the extracted int1 `settle_fast` reads 33.3 to 50.7 ns over the corners (worst ss_hot, limit 55 ns) in `signoff run signoff/phasmid_int1.toml`. `dc_fast` at tt prints `decision_margin_ns` = 0.48 ns (D settled before PH2's rise); 40-cycle scratch runs (comparator before its nfets moved to L 0.18) gave 1.04 to 2.35 ns before PH2 for D and 0.83 to 1.99 ns for the DAC gates over the four corners. |
-| R3 | `make cost` on the final run; 64-cycle scratch runs for the cycle time; tight runs at gear's default tolerances | Partly met. Clean-clone run of 1fbd1d7: 31.5 minutes on 8 cores (aim 35) and 164.9 CPU-minutes (aim 150); the final run of f21d1dc, the same decks on a machine a third slower, 39.7 minutes and 218.0 CPU-minutes (DR6). Three measures were taken in turn: the loosened tolerances (about five times fewer points a cycle), the comparator at 25 MOSFETs with `comp_offset` strobed from a bench edge (4 to 5 s a draw against 53 s), and the extracted int1's fingers merged (412 transistors to 164, 37 % less CPU for the same iterations); the strobe window and the sine's tolerance of 20 took part of that back. The third step's final run, of 2099dff, took 41.3 minutes and 238.4 CPU-minutes with the model's 96 runs (P1). The cycle time is 0.79 to 1.04 s against 0.8 s (DR6). The tight runs at tt did not show the asked agreement: `dc_fast` 0.067 %FS against 0.147 %FS (means one count of the 128-cycle average apart at most, the figure's resolution), `sine_fast` 74.8 dB against 79.6 dB, while 512-cycle records at tolerances of 20 and below scatter over 11 dB (`doc/notes.md`). All three stand in `signoff/pending`. |
+| R3 | `make cost` on the final run; 64-cycle scratch runs for the cycle time; tight runs at gear's default tolerances | Partly met. Clean-clone run of 1fbd1d7: 31.5 minutes on 8 cores (aim 35) and 164.9 CPU-minutes (aim 150); the final run of f21d1dc, the same decks on a machine a third slower, 39.7 minutes and 218.0 CPU-minutes (DR6). Three measures were taken in turn: the loosened tolerances (about five times fewer points a cycle), the comparator at 25 MOSFETs with `comp_offset` strobed from a bench edge (4 to 5 s a draw against 53 s), and the extracted int1's fingers merged (412 transistors to 164, 37 % less CPU for the same iterations); the strobe window and the sine's tolerance of 20 took part of that back. The third step's final run, of 43a31df, took 39.1 minutes and 208.9 CPU-minutes with the model's 96 runs (P1). The cycle time is 0.79 to 1.04 s against 0.8 s (DR6). The tight runs at tt did not show the asked agreement: `dc_fast` 0.067 %FS against 0.147 %FS (means one count of the 128-cycle average apart at most, the figure's resolution), `sine_fast` 74.8 dB against 79.6 dB, while 512-cycle records at tolerances of 20 and below scatter over 11 dB (`doc/notes.md`). All three stand in `signoff/pending`. |
 | R4 | the decks | Done: `tb/sine.inc`, `tb/startup.inc`, `tb/settle.inc` and `tb/ota.inc` hold each family's body; the OTA figures at tt and ss_hot in both modes were identical before and after, but for the tail's saturation voltage, now read on its replica (at most 0.7 mV apart). |
 | R5 | `ota_fast`, `ota_slow` (both integrators); power rows | Met at the specification's corners. int2's OTA runs at 4 of int1's 17 fingers; fast-mode power at tt 0.785 mW (1.14 mW before), slow-mode power 0.150 mW, which meets the 0.18 mW stretch row. At the crossing ff, 125 C, 1.62 V the quarter-current OTA reads 47.35 dB in slow mode, under the 50 dB row (`doc/crossings.md`, listed in `signoff/pending`). |
 | R6 | the tree | Done: the documents live in `doc/`. |
-| P1 | `make cost` on the final run | Model runs within budget, CI over it. Clean-clone run of 2099dff: each `model_fast` or `model_slow` run 0.38 to 0.40 CPU-minutes (limit 0.6), 96 runs with the 32 of the fault `sum_x1_unit` 37.3 CPU-minutes; the whole run 41.3 minutes on 8 cores (limit 45) and 238.4 CPU-minutes (limit 200), of which `dc_fast` and `dc_slow` take 124.3. Listed in `signoff/pending`. |
+| P1 | `make cost` on the final run | Model runs within budget, CI over it. Clean-clone run of 43a31df: each `model_fast` or `model_slow` run 0.35 to 0.38 CPU-minutes (limit 0.6), 96 runs with the 32 of the fault `sum_x1_unit` 34.4 CPU-minutes; the whole run 39.1 minutes on 8 cores (limit 45) and 208.9 CPU-minutes (limit 200), of which `dc_fast` and `dc_slow` take 106.8. The run of 2099dff, the same simulations, took 41.3 minutes and 238.4 CPU-minutes. Listed in `signoff/pending`. |
 | P2 | `tests/test_model.py::test_trip_shift_moves_threshold_by_shift_over_g` | Passes: with the integrator paths off, a 10 mV trip shift moves the model's threshold in w by 53.0 mV against 10 mV/0.19 = 52.6 mV (0.5 mV ramp steps). |
-| P3 | `model_sine_sndr`, `model_sine_histogram` (own rows) at tt; `agree_fast`, `agree_slow`; the fault `sum_x1_unit` | Partly met, clean-clone run of 2099dff. The model on `sine_fast`'s stimulus (mean of eight sampling instants, blocks simulated in the run) reads 80.19 dB against the transistors' 79.64 dB, 0.55 dB apart (limit 1 dB); single model records scatter by 3.4 dB, so the row is a coarse check. The code histograms differ by 3.42 % of the record at codes 0 and 7 (limit 2 %), listed in `signoff/pending`. The DC agreement is 0.33 to 0.45 %FS in fast mode and 0.33 to 0.56 %FS in slow mode (limit 1 %FS), mostly the model's DC gain of 1.008 from its measured Cs1 (`doc/notes.md`). With one x1 summing unit left out `model_fast` read g_1/g_u = 0.999 and a peak of 57.4 dB at tt (`signoff sim` on a patched copy), and the faults check caught it on `sndr_fast`. |
-| P4 | the logic bench (`logic.failures`) | Met, clean-clone run of 2099dff: no failed check over 11,627 cycles, with the flag low at +0.9 V and -0.9 V DC and for a -1 dBFS sine of 8192 cycles, and set at +1.1 V and -1.1 V. The bench drives the logic from the ideal model; the longest runs at code 0 or 7 were 5 cycles at +0.9 V, 4 at -0.9 V and 4 for the sine, and 62 to 63 at ±1.1 V, where the flag was high for 95 of 147 cycles. |
+| P3 | `model_sine_sndr`, `model_sine_histogram` (own rows) at tt; `agree_fast`, `agree_slow`; the fault `sum_x1_unit` | Partly met, clean-clone run of 43a31df. The model on `sine_fast`'s stimulus (mean of eight sampling instants, blocks simulated in the run) reads 80.19 dB against the transistors' 79.64 dB, 0.55 dB apart (limit 1 dB); single model records scatter by 3.4 dB, so the row is a coarse check. The code histograms differ by 3.42 % of the record at codes 0 and 7 (limit 2 %), listed in `signoff/pending`. The DC agreement is 0.33 to 0.45 %FS in fast mode and 0.33 to 0.56 %FS in slow mode (limit 1 %FS), mostly the model's DC gain of 1.008 from its measured Cs1 (`doc/notes.md`). With one x1 summing unit left out `model_fast` read g_1/g_u = 0.999 and a peak of 57.4 dB at tt (`signoff sim` on a patched copy), and the faults check caught it on `sndr_fast`. |
+| P4 | the logic bench (`logic.failures`) | Met, clean-clone run of 43a31df: no failed check over 11,627 cycles, with the flag low at +0.9 V and -0.9 V DC and for a -1 dBFS sine of 8192 cycles, and set at +1.1 V and -1.1 V. The bench drives the logic from the ideal model; the longest runs at code 0 or 7 were 5 cycles at +0.9 V, 4 at -0.9 V and 4 for the sine, and 62 to 63 at ±1.1 V, where the flag was high for 95 of 147 cycles. |
 | P5 | `scripts/dac_coupling.py` on the extracted int1 (`make coupling`); the layout fault `dac_route_under_top` | Met. The fourteen DAC bottom-plate couplings to their own top plates spread by 0.0251 fF (limit 0.05 fF); VGP and VGN totals differ by 0.21 fF (limit 1 fF). With the fault's detour under one TOPP strap DBP3 rises from 3.84 to 4.32 fF and the check fails (0.49 fF), as the faults check of `signoff/phasmid_int1.toml` requires. `tb/dac_units.sp` measures the units in circuit on the extracted block: unit value 193.26 fF at tt, wiring spread sigma 0.0034 %. |
 
 ## Block figures at typical
@@ -50,7 +50,7 @@ extracted; the plan's budgets are in the right-hand column.
 | power, fast | 0.779 mW | 1.15 mW | `sine_fast` |
 | power, slow | 0.150 mW | 0.18 mW | `sine_slow` |
 | MOSFETs in phasmid_mod | 523 | at most 550 | counted from `ip/` |
-| summing gains g_u, g_1/g_u, g_2/g_u (model's quantizer deck) | 0.169, 2.00, 1.00 | about 0.19, 2, 1 | `model_fast`, clean-clone run of 2099dff |
+| summing gains g_u, g_1/g_u, g_2/g_u (model's quantizer deck) | 0.169, 2.00, 1.00 | about 0.19, 2, 1 | `model_fast`, clean-clone run of 43a31df |
 | sampled noise referred to the input, an estimate from `.noise` | 288 to 290 uV rms a sample (fast), 280 to 283 uV (slow) | | `model_fast`, `model_slow`, same run |
 | output logic on sky130hd: setup and hold slack, 8 MHz, 5 % derate | 52.17 ns, 0.25 ns; no routing violation | at least 0 | `flow`, same run |
 
