@@ -37,6 +37,7 @@ signoff:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(INT1)
+	signoff run signoff/phasmid_crossings.toml
 	signoff run $(CONFIG)
 
 # CPU minutes of each bench of the last sign-off run
@@ -70,7 +71,7 @@ sine-mismatch: setup extracted
 refs-first: setup extracted
 	signoff sim $(CONFIG) refs_first --corner tt
 
-# Each block's shortest bench at the corners that cross the specification's (doc/crossings.md)
+# Each block's shortest bench at the corners that cross the specification's, judged by signoff;
+# its table (build/signoff/crossings/spec/table.md) is doc/crossings.md
 crossings: setup extracted
-	$(PYTHON) scripts/crossings.py run
-	$(PYTHON) scripts/crossings.py table
+	signoff run tb/crossings.toml

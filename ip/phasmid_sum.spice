@@ -1,4 +1,5 @@
 * phasmid_sum
+.include ip/phasmid_bootsw.spice
 
 * transmission gate, lvt: Ron at most 7.7 kOhm at ss_cold over 0.3-1.3 V, worst at mid-rail
 .subckt phasmid_sum_tg VDD VSS A B G GB
@@ -33,10 +34,13 @@ XCX1NB SN BX1N phasmid_sum_unit
 XCX2N SN BX2N phasmid_sum_unit
 
 * inputs during PH1D
-XSUP VDD VSS INP BUP PH1D PH1DB phasmid_sum_tg
+* The input pins reach only n+ in the p substrate, through bootstrapped NMOS switches: with a
+* transmission gate here, INP at 1.05 V and VDD at 0 forward-biased the PMOS's drain into its
+* n-well and drew 0.54 mA.
+XSUP VDD VSS PH1D INP BUP phasmid_bootsw
+XSUN VDD VSS PH1D INN BUN phasmid_bootsw
 XSX1P VDD VSS X1P BX1P PH1D PH1DB phasmid_sum_tg
 XSX2P VDD VSS X2P BX2P PH1D PH1DB phasmid_sum_tg
-XSUN VDD VSS INN BUN PH1D PH1DB phasmid_sum_tg
 XSX1N VDD VSS X1N BX1N PH1D PH1DB phasmid_sum_tg
 XSX2N VDD VSS X2N BX2N PH1D PH1DB phasmid_sum_tg
 

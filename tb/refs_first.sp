@@ -1,9 +1,12 @@
 * refs_first: references and input applied before the supply ramps
-.param period=125n tup=1u tramp=1u tstop='tup+tramp+16*period'
+.param period=125n tswap=1u tup=2u tramp=1u tstop='tup+tramp+16*period'
+* a pin forward-biases a junction into a well on VDD once VDD falls 0.4 V below it, so its
+* peak is taken only while VDD is that low
+.param tend_hi='tup+tramp*(1.3-0.4)/vdd'
 .include ip/phasmid_quant.spice
 .include ip/phasmid_mod.spice
 
-* references and input at full value from the start, supply ramping after tup
+* references at full value from the start, supply ramping after tup
 Vvdd vdd_s 0 pwl(0 0 {tup} 0 'tup+tramp' {vdd})
 Rvdd vdd_s vdd 0.5
 Vvdl vddl 0 {vdd}
@@ -13,9 +16,11 @@ Vrefn refn_s 0 {vrefn}
 Rrefn refn_s vrefn 10
 Ibias vdd ibias pwl(0 0 {tup} 0 'tup+tramp' 10u)
 Rslow slow 0 50
-Vinp inp_s 0 1.05
+
+* input at full scale, each pin at 1.3 V in turn while VDD is 0, then INP high for the ramp
+Vinp inp_s 0 pwl(0 1.3 {tswap} 1.3 'tswap+10n' 0.3 'tup-0.2u' 0.3 'tup-0.19u' 1.3)
 Rinp inp_s inp 50
-Vinn inn_s 0 0.55
+Vinn inn_s 0 pwl(0 0.3 {tswap} 0.3 'tswap+10n' 1.3 'tup-0.2u' 1.3 'tup-0.19u' 0.3)
 Rinn inn_s inn 50
 
 * clock swing follows the supply
@@ -38,6 +43,9 @@ Xl6 d6 0 0 vddl vddl d6b sky130_fd_sc_hd__inv_1
 .include tb/strobe_steps.inc
 .tran 1n {tstop} uic
 .save i(vrefp) i(vrefn) i(vinp) i(vinn)
+.csparam tswap={tswap}
+.csparam tup={tup}
+.csparam tend_hi={tend_hi}
 
 .control
 run
@@ -45,27 +53,29 @@ let arefp = abs(i(vrefp))
 let arefn = abs(i(vrefn))
 let ainp = abs(i(vinp))
 let ainn = abs(i(vinn))
-* skip the first 0.2 us, where the pins charge the decoupling capacitors from 0 V
-meas tran ipeak_refp max arefp from=0.2u to=4u
-meas tran ipeak_refn max arefn from=0.2u to=4u
-meas tran ipeak_inp max ainp from=0.2u to=4u
-meas tran ipeak_inn max ainn from=0.2u to=4u
-meas tran irefp_unpowered avg arefp from=0.8u to=1u
-meas tran irefn_unpowered avg arefn from=0.8u to=1u
-meas tran iinp_unpowered avg ainp from=0.8u to=1u
-meas tran iinn_unpowered avg ainn from=0.8u to=1u
+
+* steady currents with VDD at 0: the last 0.4 us before each change of the input
+let t1a = $&tswap - 0.4u
+let t1b = $&tswap
+let t2a = $&tup - 0.6u
+let t2b = $&tup - 0.2u
+meas tran irefp_unpowered avg arefp from=$&t1a to=$&t1b
+meas tran irefn_unpowered avg arefn from=$&t1a to=$&t1b
+meas tran iinp_unpowered avg ainp from=$&t1a to=$&t1b
+meas tran iinn_unpowered avg ainn from=$&t2a to=$&t2b
+
+* peaks while VDD ramps and is still 0.4 V below the 1.3 V pins (VREFP, INP)
+meas tran ipeak_refp max arefp from=$&tup to=$&tend_hi
+meas tran ipeak_inp max ainp from=$&tup to=$&tend_hi
+
 let ipeak_refp_ma = 1e3*ipeak_refp
-let ipeak_refn_ma = 1e3*ipeak_refn
 let ipeak_inp_ma = 1e3*ipeak_inp
-let ipeak_inn_ma = 1e3*ipeak_inn
 let irefp_unpowered_ma = 1e3*irefp_unpowered
 let irefn_unpowered_ma = 1e3*irefn_unpowered
 let iinp_unpowered_ma = 1e3*iinp_unpowered
 let iinn_unpowered_ma = 1e3*iinn_unpowered
 echo "ipeak_refp_ma = $&ipeak_refp_ma"
-echo "ipeak_refn_ma = $&ipeak_refn_ma"
 echo "ipeak_inp_ma = $&ipeak_inp_ma"
-echo "ipeak_inn_ma = $&ipeak_inn_ma"
 echo "irefp_unpowered_ma = $&irefp_unpowered_ma"
 echo "irefn_unpowered_ma = $&irefn_unpowered_ma"
 echo "iinp_unpowered_ma = $&iinp_unpowered_ma"
