@@ -19,9 +19,11 @@ check: setup test layout extracted coupling signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Drawn first integrator (GDS under build/, never committed)
+# Drawn first integrator (GDS under build/, never committed), and its DAC's running error under
+# a linear gradient, from the unit centres that the script draws
 layout:
 	$(PYTHON) layout/phasmid_int1.py build/layout/phasmid_int1.gds
+	$(PYTHON) scripts/dac_gradient.py
 
 # Magic's extraction of the drawn first integrator, and the same netlist with the fingers of
 # each transistor merged, which the whole-modulator benches simulate (signoff/phasmid.toml)

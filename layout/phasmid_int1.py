@@ -265,13 +265,24 @@ PLAN = {  # group: [(pair, side of the P unit)] for rows 0..6
     "I": [("C", 1), ("A", 1), ("B", -1), ("C", 1), ("A", -1), ("B", -1), ("C", -1)],
 }
 TOP_NET = {"S": "TOP", "D": "TOP", "I": "VG"}
+# DAC element k (DBPk with DBNk, switched for codes above k) in each row 0..6. In row order a
+# gradient of g a pitch in y made the elements' errors g(k - 3), whose running sum over the codes
+# bowed to 6g; in this order the errors run 0, -2, 3, -3, 1, -1, 2 times g and their running sum
+# stays within 2g (in x within 1.71g a side, and P and N cancel): scripts/dac_gradient.py
+DAC_ELEMENT = [3, 1, 5, 0, 4, 6, 2]
 
 
 def unit_net(group, side, row):
     """Top- and bottom-plate nets of a unit of side 'P' or 'N'"""
     top_net = TOP_NET[group] + side
-    bottom = {"S": "BS" + side, "I": "FB" + side, "D": "DB" + side + str(row)}[group]
+    bottom = {"S": "BS" + side, "I": "FB" + side, "D": "DB" + side + str(DAC_ELEMENT[row])}[group]
     return top_net, bottom
+
+
+# centre of every unit as drawn, by bottom-plate net, and the array's centre; read by
+# scripts/dac_gradient.py
+UNIT_CENTRES = {}
+ARRAY_CENTRE = []
 
 
 def array(y0):
@@ -288,6 +299,7 @@ def array(y0):
                 k = int(round(s * off + 3.5))
                 units[(k, i + 1)] = unit_net(group, side, i)
     y_lo, y_hi = y0, y0 + rows * PITCH
+    ARRAY_CENTRE[:] = [0.0, (y_lo + y_hi) / 2]
     routes = {}
     for k in range(cols):
         for j in range(rows):
@@ -302,6 +314,7 @@ def array(y0):
                 via3(cx + o * 5.15, cy)
                 continue
             top_net, bottom = units[(k, j)]
+            UNIT_CENTRES.setdefault(bottom, []).append((cx, cy))
             if top_net.startswith("TOP"):
                 via4(cx, cy - 1.6 if top_net == "TOPP" else cy + 1.6)
             elif top_net == "VGP":
