@@ -1,4 +1,5 @@
-"""DAC route coupling and virtual-ground balance of the extracted first integrator"""
+"""DAC route coupling and virtual-ground balance of the extracted first integrator: the spread of
+the fourteen DAC units' four-term route errors, and the virtual grounds' total capacitances"""
 
 import sys
 from pathlib import Path
@@ -63,42 +64,56 @@ def read(path):
 
 
 def figures(pair, nets):
-    """Each DAC bottom plate's coupling to its side's top plate, their spread, and the
-    difference of the virtual grounds' total capacitances, all in fF"""
+    """Each DAC unit's error from its route, C(DB, own top) + C(DB, own VG) - C(DB, other top)
+    - C(DB, other VG) (the charge that its bottom plate's step puts on its own side less the
+    other's), the four terms, and the difference of the virtual grounds' total capacitances,
+    all in fF"""
     needed = ["topp", "topn", "vgp", "vgn"] + [f"db{s}{k}" for s in "pn" for k in range(7)]
     missing = [net for net in needed if net not in nets]
     if missing:
         raise BadNetlist("nets missing: " + " ".join(missing))
-    coupling = {}
-    for side in "pn":
+    terms, error = {}, {}
+    for side, other in (("p", "n"), ("n", "p")):
         for k in range(7):
             net = f"db{side}{k}"
-            key = frozenset((net, "top" + side))
-            if key not in pair:
+            if frozenset((net, "top" + side)) not in pair:
                 raise BadNetlist(f"no capacitance between {net} and top{side}")
-            coupling[net] = pair[key] * 1e15
+            c = lambda to: pair.get(frozenset((net, to)), 0.0) * 1e15
+            terms[net] = {"top_own": c("top" + side), "vg_own": c("vg" + side),
+                          "top_other": c("top" + other), "vg_other": c("vg" + other)}
+            t = terms[net]
+            error[net] = t["top_own"] + t["vg_own"] - t["top_other"] - t["vg_other"]
     total = {net: sum(c for key, c in pair.items() if net in key and len(key) == 2) * 1e15
              for net in ("vgp", "vgn")}
-    return coupling, max(coupling.values()) - min(coupling.values()), total["vgp"] - total["vgn"]
+    return error, terms, total["vgp"] - total["vgn"]
+
+
+def spread(values):
+    return max(values.values()) - min(values.values())
 
 
 def main(argv):
     path = argv[1] if len(argv) > 1 else NETLIST
     try:
-        coupling, spread, balance = figures(*read(path))
+        error, terms, balance = figures(*read(path))
     except BadNetlist as error:
         print(f"dac_coupling: {error}")
         return 2
-    for net, c in sorted(coupling.items()):
-        print(f"{net}_topplate_ff = {c:.4f}")
-    worst_high = max(coupling, key=coupling.get)
-    worst_low = min(coupling, key=coupling.get)
-    print(f"dac_coupling_spread_ff = {spread:.4f}")
-    print(f"dac_coupling_highest: {worst_high}, lowest: {worst_low}")
+    for net in sorted(error):
+        t = terms[net]
+        print(f"{net}_error_ff = {error[net]:.4f}")
+        print(f"  {net}: own top {t['top_own']:.4f}, own VG {t['vg_own']:.4f}, "
+              f"other top {t['top_other']:.4f}, other VG {t['vg_other']:.4f} fF")
+    top_own = {net: t["top_own"] for net, t in terms.items()}
+    print(f"dac_topplate_spread_ff = {spread(top_own):.4f}")
+    worst_high = max(error, key=error.get)
+    worst_low = min(error, key=error.get)
+    print(f"dac_error_spread_ff = {spread(error):.4f}")
+    print(f"dac_error_highest: {worst_high}, lowest: {worst_low}")
     print(f"vg_difference_ff = {balance:.4f}")
     failed = False
-    if spread > SPREAD_LIMIT_FF:
-        print(f"dac_coupling: spread {spread:.4f} fF over the limit of {SPREAD_LIMIT_FF} fF")
+    if spread(error) > SPREAD_LIMIT_FF:
+        print(f"dac_coupling: four-term error spread {spread(error):.4f} fF over the limit of {SPREAD_LIMIT_FF} fF")
         failed = True
     if abs(balance) > BALANCE_LIMIT_FF:
         print(f"dac_coupling: VGP and VGN differ by {balance:.4f} fF, over {BALANCE_LIMIT_FF} fF")

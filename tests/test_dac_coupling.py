@@ -22,11 +22,13 @@ def check(path):
 
 
 def test_known_spread_passes():
+    # own top plates only: each unit's error is its own coupling
     code, figures, _ = check(CASES / "coupling_known.spice")
     assert code == 0
-    assert figures["dac_coupling_spread_ff"] == pytest.approx(0.03, abs=1e-6)
+    assert figures["dac_error_spread_ff"] == pytest.approx(0.03, abs=1e-6)
+    assert figures["dac_topplate_spread_ff"] == pytest.approx(0.03, abs=1e-6)
     assert figures["vg_difference_ff"] == pytest.approx(-0.5, abs=1e-6)
-    assert figures["dbn3_topplate_ff"] == pytest.approx(3.83, abs=1e-6)
+    assert figures["dbn3_error_ff"] == pytest.approx(3.83, abs=1e-6)
 
 
 @pytest.mark.parametrize("case, high, low", [("coupling_high_first", "dbp0", "dbn6"),
@@ -34,8 +36,33 @@ def test_known_spread_passes():
 def test_worst_pair_in_either_order(case, high, low):
     code, figures, text = check(CASES / f"{case}.spice")
     assert code == 1
-    assert figures["dac_coupling_spread_ff"] == pytest.approx(0.10, abs=1e-6)
+    assert figures["dac_error_spread_ff"] == pytest.approx(0.10, abs=1e-6)
     assert f"highest: {high}, lowest: {low}" in text
+
+
+def test_four_term_known_passes():
+    # unequal terms in every unit, each summing to 3.10 fF; DBP2 0.04 fF low through TOPN
+    code, figures, _ = check(CASES / "four_term_known.spice")
+    assert code == 0
+    assert figures["dbp2_error_ff"] == pytest.approx(3.06, abs=1e-6)
+    assert figures["dbn4_error_ff"] == pytest.approx(3.80 + 0.72 - 0.72 - 0.70, abs=1e-6)
+    assert figures["dac_error_spread_ff"] == pytest.approx(0.04, abs=1e-6)
+    assert figures["vg_difference_ff"] == pytest.approx(-0.30, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, high, low", [("four_term_high_first", "dbp0", "dbn6"),
+                                             ("four_term_low_first", "dbn6", "dbp0")])
+def test_four_term_error_in_either_order(case, high, low):
+    # the errors come through the virtual grounds and the other side's top plate: the own top
+    # plates alone spread by 0.03 fF and would pass
+    code, figures, text = check(CASES / f"{case}.spice")
+    assert code == 1
+    assert figures["dac_error_spread_ff"] == pytest.approx(0.35, abs=1e-6)
+    assert figures["dac_topplate_spread_ff"] == pytest.approx(0.03, abs=1e-6)
+    assert figures[f"{high}_error_ff"] == pytest.approx(3.30, abs=1e-6)
+    assert figures[f"{low}_error_ff"] == pytest.approx(2.95, abs=1e-6)
+    assert f"highest: {high}, lowest: {low}" in text
+    assert "over the limit of 0.05 fF" in text
 
 
 def test_virtual_ground_balance_fails():
@@ -44,8 +71,9 @@ def test_virtual_ground_balance_fails():
     assert figures["vg_difference_ff"] == pytest.approx(1.5, abs=1e-6)
 
 
-@pytest.mark.parametrize("case", ["net_missing", "value_garbled", "not_a_netlist", "absent"])
+@pytest.mark.parametrize("case", ["net_missing", "four_term_vg_missing", "value_garbled", "not_a_netlist",
+                                  "absent"])
 def test_bad_input_fails(case):
     code, figures, _ = check(CASES / f"{case}.spice")
     assert code == 2
-    assert "dac_coupling_spread_ff" not in figures
+    assert "dac_error_spread_ff" not in figures
