@@ -754,10 +754,10 @@ def build():
         via3(s * VG_SPINE, y_s1[vg])
         box("m4", s * VG_SPINE - 0.6, y_s1[vg] - 0.6, s * VG_SPINE + 0.6, vg_end + 0.6)
         # virtual ground across to the input pair, both sides at one height above the NMOS
-        # cascode row's tracks, where only the buses, the input switch's riser and the
-        # top-plate spine rise beside it: the clock risers of the CMFB (PH1B on the left, PH2B
-        # on the right) end below it. Its riser at the pair climbs over that row's tracks,
-        # the same on both sides.
+        # cascode row's tracks: there it crosses only the VSS, VDD and PH1 buses, the Cs1
+        # bottom-plate riser (BSP, BSN) and the top-plate spine, the same nets on both sides,
+        # while the CMFB's clock risers (PH1B on the left, PH2B on the right) end below it.
+        # Its riser at the pair climbs over that row's tracks, the same on both sides.
         yv = max(rows["B2"].values()) + 1.2
         box("m4", s * VG_SPINE, yv - 0.3, s * 2.5, yv + 0.3)
         via3(s * 2.5, yv)
