@@ -294,3 +294,39 @@ at the first stop and then "simulation interrupted"; resumed, the transient took
 again and every strobe decided as the bisection expects. A log check shared with the held-phase
 decks failed every ss_cold run on that line (clean-clone run of 3f7c7d4); it now leaves out that
 message only where the interruption follows it.
+
+## Input pins on a PMOS well
+With VDD at 0 and INP at 1.05 V, the summing network's transmission gate put its PMOS drain on
+INP over an n-well tied to VDD, and INP drew 0.54 mA in steady state, a forward-biased junction
+and a latch-up trigger on a board whose sensed rail is live first. The summing network now
+samples u through bootstrapped NMOS switches (`phasmid_bootsw`), so the input pins reach only
+n+ in the grounded substrate. `refs_first` reads 2 to 3 nA on INP and INN at VDD = 0 at tt,
+ss_hot and ff_cold.
+
+## refs_first counted switching current
+Its peak window ran 2 us into clocked operation, where each PH1 rise draws about 1.35 pC from
+VREFN for the DAC units, so the 4.9 mA it reported was normal switching current. The deck now
+takes a pin's peak only while VDD is more than 0.4 V below the pin, and prints the steady
+currents at VDD = 0 with each input pin at 1.3 V in turn.
+
+## DAC in row order bowed under a gradient
+DAC element k sat in array row k + 1, so a vertical gradient of gamma a pitch gave unit errors
+gamma (k - 3) and a cumulative error of 6 gamma at mid-code. The elements now sit in rows
+3, 1, 5, 0, 4, 6, 2 (the units' positions are unchanged, only their nets move), which peaks at
+2 gamma in y, the least that one unit a row allows, and 1.71 gamma in x on each side, where P
+and N cancel. In the model with ideal blocks, 289 uV of noise and each element scaled by
+0.02 % a pitch of its row's offset, the mean peak over four seeds was 74.55 dB in row order,
+77.53 dB in the new order and 77.43 dB with no gradient (a one-off script, not committed).
+
+## The coupling check judged one term of four
+`scripts/dac_coupling.py` held each DAC route's coupling to its own top plate alone. A unit's
+weight moves by its coupling to its own top plate and virtual ground less that to the other
+side's: a planted detour under a VGP strap moved that one term by 0.026 fF, which the old check
+passed, and the whole error by 0.26 fF. The check now judges the spread of the four-term error.
+
+## Virtual grounds crossed different clock risers
+VGP's route to the input pair crossed the CMFB's PH1B riser and VGN's crossed PH2B (0.117 and
+0.112 fF), because each ran at its own track height in the input pair's row. Both now run at
+one height above the NMOS cascode row, where they cross the same nets; what is left is 0.012 fF
+each of side coupling. A first detour for the VGP fault ran metal 3 within 1.2 um of a MIM
+edge (capm.2b_a, capm.11) and was moved to clear it.
