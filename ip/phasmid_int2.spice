@@ -40,13 +40,4 @@ XCIN VGN FBN sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
 XOTA VDD VSS VGN VGP OUTP OUTN CMI VBN VBNC VBP VBPC phasmid_ota fingers=4
 XCMFB VDD VSS OUTP OUTN VCMO VBCM PH1 PH2 CMO phasmid_cmfb
 
-* wire load (estimate; dropped once drawn)
-CWTOPP TOPP VSS 10f
-CWTOPN TOPN VSS 10f
-CWBSP BSP VSS 10f
-CWBSN BSN VSS 10f
-CWVGP VGP VSS 10f
-CWVGN VGN VSS 10f
-CWOUTP OUTP VSS 20f
-CWOUTN OUTN VSS 20f
 .ends

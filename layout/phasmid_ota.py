@@ -346,14 +346,19 @@ def track_zone(y, nets, x0, x1, taps):
     return ys
 
 
-def ota_rows(y, fingers, pair_w, pair_nf, bus):
+ROW_SPANS = {}
+
+
+def ota_rows(y, fingers, pair_w, pair_nf, bus, upper=None):
     """Folded-cascode OTA and SC CMFB, mirrored about x = 0, from y up. 'fingers' is the OTA's
     parameter: sources split between the two interdigitated halves, tail 2*fingers, cascodes and
     sinks 'fingers' each. The input pair (total w and nf) is a common-centroid quad of two rows
     of nf/2 fingers per device, with end dummies. bus holds the left-side x of the VDD, VSS,
-    PH1 and PH2 risers (the right side is the mirror image). Returns each row's tracks and the
-    top."""
+    PH1 and PH2 risers (the right side is the mirror image); upper, if given, those of the rows
+    above the input pair, which are then fed from above. Returns each row's tracks and the
+    top; ROW_SPANS keeps each row's track spans."""
     both = lambda net: [-bus[net], bus[net]]
+    above = both if upper is None else (lambda net: [-upper[net], upper[net]])
     f, h = fingers, (fingers + 1) // 2
     wf, k = pair_w / pair_nf, pair_nf // 2
     rows = {}
@@ -363,6 +368,7 @@ def ota_rows(y, fingers, pair_w, pair_nf, bus):
     sn8 = ("p", 4, 1, f - h, "VBP", alternate("VDD", "PN", f - h), "l")
     r = symmetric_row(y, "VDD", "n", [sp9, tail, sn8])
     rows["B3"] = place(r, {"VDD": both("VDD"), "PP": [-4.5], "PN": [4.5], "TAIL": [0.0]})
+    ROW_SPANS["B3"] = r.span
     y += r.height + 1.5
     # PMOS cascodes and the CMFB PMOS switches
     left = [("p", 0.84, 0.15, 1, "PH1", ["VDD", "PH1B"], "l"),
@@ -377,6 +383,7 @@ def ota_rows(y, fingers, pair_w, pair_nf, bus):
                            "RTP": [-6.5], "RTN": [6.5], "CMO": [-7.5, 7.5],
                            "VCMO": [-8.5, 8.5], "VBCM": [-9.5, 9.5], "PH1B": [-10.5],
                            "PH2B": [10.5], "PH1": both("PH1"), "PH2": both("PH2")})
+    ROW_SPANS["B4"] = r.span
     y += r.height + 1.5
     # input pair: a common-centroid quad in two rows, with end dummies, in its own well
     dummy = ("plvt", wf, 0.5, 1, "TAIL", ["TAIL", "TAIL"], "l")
@@ -397,11 +404,12 @@ def ota_rows(y, fingers, pair_w, pair_nf, bus):
             ("nlvt", 1, 0.15, 1, "PH1", ["RBP", "OUTP"], "l"),
             ("n", 1.2, 0.5, f, "VBNC", alternate("FP", "OUTP", f), "l")]
     r = symmetric_row(y, "VSS", "p", left, ("n", 0.42, 0.15, 1, "PH2", ["PH2B", "VSS"], "r"))
-    rows["B2"] = place(r, {"VSS": both("VSS"), "FP": [-1.5], "FN": [1.5], "OUTP": [-3.5],
+    rows["B2"] = place(r, {"VSS": above("VSS"), "FP": [-1.5], "FN": [1.5], "OUTP": [-3.5],
                            "OUTN": [3.5], "RBP": [-5.5], "RBN": [5.5], "RTP": [-6.5, -26.0],
                            "RTN": [6.5, 26.0], "CMO": [-7.5, 7.5, -14.5, 14.5],
                            "VCMO": [-8.5, 8.5], "VBCM": [-9.5, 9.5], "PH1B": [-10.5],
-                           "PH2B": [10.5], "PH1": both("PH1"), "PH2": both("PH2")})
+                           "PH2B": [10.5], "PH1": above("PH1"), "PH2": above("PH2")})
+    ROW_SPANS["B2"] = r.span
     y += r.height + 1.5
     # sinks on VBN and CMI, interdigitated
     sp = ("n", 2, 1, h, "VBN", alternate("VSS", "FP", h), "l")
@@ -409,7 +417,8 @@ def ota_rows(y, fingers, pair_w, pair_nf, bus):
     sn = ("n", 2, 1, f - h, "VBN", alternate("VSS", "FN", f - h), "l")
     cn = ("n", 2, 1, f - h, "CMI", alternate("VSS", "FN", f - h), "l")
     r = symmetric_row(y, "VSS", "p", [sp, cp, sn, cn])
-    rows["B1"] = place(r, {"VSS": both("VSS"), "FP": [-1.5], "FN": [1.5]})
+    rows["B1"] = place(r, {"VSS": above("VSS"), "FP": [-1.5], "FN": [1.5]})
+    ROW_SPANS["B1"] = r.span
     y += r.height
     # CMFB capacitors beside the input pair: sense (CMO over OUTP) and switched (RTP over RBP)
     for s in (-1, 1):
