@@ -2,6 +2,7 @@
 PYTHON ?= python3
 CONFIG = signoff/phasmid.toml
 INT1 = signoff/phasmid_int1.toml
+INT2 = signoff/phasmid_int2.toml
 
 .PHONY: setup sine check test layout extracted coupling signoff cost plots tables sine-slow-long sine-mismatch refs-first crossings clean
 
@@ -19,15 +20,18 @@ check: setup test layout extracted coupling signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Drawn first integrator (GDS under build/, never committed)
+# Drawn integrators (GDS under build/, never committed)
 layout:
 	$(PYTHON) layout/phasmid_int1.py build/layout/phasmid_int1.gds
+	$(PYTHON) layout/phasmid_int2.py build/layout/phasmid_int2.gds
 
-# Magic's extraction of the drawn first integrator, and the same netlist with the fingers of
-# each transistor merged, which the whole-modulator benches simulate (signoff/phasmid.toml)
+# Magic's extraction of the drawn integrators, and the same netlists with the fingers of each
+# transistor merged, which the whole-modulator benches simulate (signoff/phasmid.toml)
 extracted: layout
 	signoff extract $(INT1)
+	signoff extract $(INT2)
 	$(PYTHON) scripts/merge_fingers.py build/extracted/phasmid_int1.spice build/extracted/phasmid_int1_merged.spice
+	$(PYTHON) scripts/merge_fingers.py build/extracted/phasmid_int2.spice build/extracted/phasmid_int2_merged.spice
 
 # DAC bottom-plate coupling of the extracted first integrator
 coupling: extracted
@@ -37,6 +41,7 @@ signoff:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(INT1)
+	signoff run $(INT2)
 	signoff run $(CONFIG)
 
 # CPU minutes of each bench of the last sign-off run
@@ -51,6 +56,7 @@ plots:
 	$(PYTHON) scripts/plot_dc.py $(SPEC)/dc_fast/tt/dc_means.csv doc/img/dc_tt.png --title "dc_fast at tt, extracted int1 and model: $(RUN)"
 	$(PYTHON) scripts/plot_sweep.py $(SPEC) doc/img/sndr_sweep.png --title "model_fast and model_slow, model: $(RUN)"
 	$(PYTHON) scripts/plot_layout.py build/layout/phasmid_int1.gds doc/img/int1_layout.png --title "phasmid_int1, drawn by layout/phasmid_int1.py: $(RUN)"
+	$(PYTHON) scripts/plot_layout.py build/layout/phasmid_int2.gds doc/img/int2_layout.png --title "phasmid_int2, drawn by layout/phasmid_int2.py: $(RUN)"
 
 # Sizing tables from ngspice
 tables:

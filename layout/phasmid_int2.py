@@ -15,14 +15,17 @@ for _a, _b in [("FBP", "FBN")]:
 
 # Plan, left half (P; the right half is its mirror image with P and N exchanged):
 #   centre       the OTA and CMFB, fed from the zone below (B3, B4) and from the zone above
-#                (B2, B1), so that no phase riser passes the input pair's level
-#   x -48..-100  Cs2 and Ci2 in one row of a 4 x 3 array whose other units are dummies; Ci2
-#                inner, next to the OTA
+#                (B2, B1), so that no phase riser passes the input pair's level; the CMFB's
+#                PH1B joins its two rows outside the array (PHB)
+#   x -48..-100  Cs2 and Ci2 side by side in the middle row of a 4 x 3 array whose other units
+#                are dummies, Ci2 inner: a2 = Cs2/Ci2 is set by neighbours 13.5 um apart
 #   x -41..-47   the top-plate switches, between the array and the OTA
-#   below array  the x1 sampling and bottom-plate reset gates and one local inverter
+#   below array  the x1 sampling and bottom-plate reset gates and one local inverter (PH1D's on
+#                the left, PH2D's on the right)
 # The virtual ground runs on metal 4 from Ci2's top plate along the gap above the Cs/Ci row
-# straight to the input pair; the top-plate net runs along the gap below it. Clock risers stay
-# below the top-plate switches and outside the array, so that the virtual ground crosses none.
+# straight to the input pair; the top-plate net runs along the gap below it. No clock or input
+# wire reaches the height of that run between Ci2 and the input pair, so the virtual ground
+# crosses none.
 PITCH = 13.5
 INSET = 2.4     # top-plate metal inside the MIM edge, as in int1
 COLS = [-54.0, -67.5, -81.0, -94.5]     # inner dummy, Ci, Cs, outer dummy
@@ -36,6 +39,8 @@ X_BS = -87.75                           # bottom-plate route, between the outer 
 LOWER = {"VDD": 34.5, "PH1": 35.5, "PH2": 36.5}
 UPPER = {"PH1": 37.5, "PH2": 38.5, "VSS": 39.5}
 FAR = {"VSS": 103.0, "PH1": 104.0, "PH2": 105.0}
+# the CMFB's local PH1B and PH2B join their rows outside the array, not past the input pair
+PHB = 106.5
 ZONE = ["VSS", "VDD", "PH1", "PH2", "PH1D", "PH2D", "PH1DB", "PH2DB", "VCMI", "VCMO"]
 Y_ZONE = 0.5
 Y_UPPER_ZONE = 98.5
@@ -77,6 +82,9 @@ def array(s):
     # Ci2: top plate up into the upper gap; bottom plate is the port
     box("m4", ci - 0.6, cy + 4.8 - INSET, ci + 0.6, Y_VG + 0.6)
     label("m3", ci, cy - 4.87, n("FBP"))
+
+
+LEFT = {}
 
 
 def span(devices):
@@ -123,7 +131,8 @@ def side_rows(s):
     xt = -47.0
     r = row_at(xt if s < 0 else -(xt + span(tops)), 56.0, "VSS", "p", tops)
     place(r, {n("TOPP"): [X(-46.9)], "VCMI": [X(-45.0)], "PH1": [X(-44.0)], "PH2": [X(-43.0)],
-              "VSS": [X(-42.0)], n("VGP"): [X(-40.9)]})
+              "VSS": [X(-42.0)], n("VGP"): [X(-40.9)]}, like=LEFT.get("T") if s > 0 else None)
+    LEFT["T"] = r
     riser(n("TOPP"), X(-46.9), Y_TOP)
     via3(X(-46.9), Y_TOP)
     riser(n("VGP"), X(-40.9), Y_VG)
@@ -135,7 +144,7 @@ def side_rows(s):
 
 def build():
     zone = track_zone(Y_ZONE, ZONE, -FAR["PH2"] - 0.3, FAR["PH2"] + 0.3, {})
-    rows, y_ota = ota_rows(8.0, fingers=4, pair_w=150, pair_nf=10, bus=LOWER, upper=UPPER)
+    rows, y_ota = ota_rows(8.0, fingers=4, pair_w=150, pair_nf=10, bus=LOWER, upper=UPPER, phb=PHB)
     buses = {}
     for s in (-1, 1):
         array(s)

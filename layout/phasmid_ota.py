@@ -349,14 +349,15 @@ def track_zone(y, nets, x0, x1, taps):
 ROW_SPANS = {}
 
 
-def ota_rows(y, fingers, pair_w, pair_nf, bus, upper=None):
+def ota_rows(y, fingers, pair_w, pair_nf, bus, upper=None, phb=10.5):
     """Folded-cascode OTA and SC CMFB, mirrored about x = 0, from y up. 'fingers' is the OTA's
     parameter: sources split between the two interdigitated halves, tail 2*fingers, cascodes and
     sinks 'fingers' each. The input pair (total w and nf) is a common-centroid quad of two rows
     of nf/2 fingers per device, with end dummies. bus holds the left-side x of the VDD, VSS,
     PH1 and PH2 risers (the right side is the mirror image); upper, if given, those of the rows
-    above the input pair, which are then fed from above. Returns each row's tracks and the
-    top; ROW_SPANS keeps each row's track spans."""
+    above the input pair, which are then fed from above; phb the x of the riser that joins the
+    CMFB's PH1B (and, mirrored, PH2B) in the rows below and above the input pair. Returns each
+    row's tracks and the top; ROW_SPANS keeps each row's track spans."""
     both = lambda net: [-bus[net], bus[net]]
     above = both if upper is None else (lambda net: [-upper[net], upper[net]])
     f, h = fingers, (fingers + 1) // 2
@@ -381,8 +382,8 @@ def ota_rows(y, fingers, pair_w, pair_nf, bus, upper=None):
     rows["B4"] = place(r, {"VDD": both("VDD"), "PP": [-4.5], "PN": [4.5], "OUTP": [-3.5, -20.0],
                            "OUTN": [3.5, 20.0], "RBP": [-5.5, -30.0], "RBN": [5.5, 30.0],
                            "RTP": [-6.5], "RTN": [6.5], "CMO": [-7.5, 7.5],
-                           "VCMO": [-8.5, 8.5], "VBCM": [-9.5, 9.5], "PH1B": [-10.5],
-                           "PH2B": [10.5], "PH1": both("PH1"), "PH2": both("PH2")})
+                           "VCMO": [-8.5, 8.5], "VBCM": [-9.5, 9.5], "PH1B": [-phb],
+                           "PH2B": [phb], "PH1": both("PH1"), "PH2": both("PH2")})
     ROW_SPANS["B4"] = r.span
     y += r.height + 1.5
     # input pair: a common-centroid quad in two rows, with end dummies, in its own well
@@ -407,8 +408,8 @@ def ota_rows(y, fingers, pair_w, pair_nf, bus, upper=None):
     rows["B2"] = place(r, {"VSS": above("VSS"), "FP": [-1.5], "FN": [1.5], "OUTP": [-3.5],
                            "OUTN": [3.5], "RBP": [-5.5], "RBN": [5.5], "RTP": [-6.5, -26.0],
                            "RTN": [6.5, 26.0], "CMO": [-7.5, 7.5, -14.5, 14.5],
-                           "VCMO": [-8.5, 8.5], "VBCM": [-9.5, 9.5], "PH1B": [-10.5],
-                           "PH2B": [10.5], "PH1": above("PH1"), "PH2": above("PH2")})
+                           "VCMO": [-8.5, 8.5], "VBCM": [-9.5, 9.5], "PH1B": [-phb],
+                           "PH2B": [phb], "PH1": above("PH1"), "PH2": above("PH2")})
     ROW_SPANS["B2"] = r.span
     y += r.height + 1.5
     # sinks on VBN and CMI, interdigitated

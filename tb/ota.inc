@@ -1,6 +1,7 @@
 * ota: both integrators held in PH1 and in PH2: OTA gain, differential and common-mode loop
 * margins, and int1's OTA current; the deck sets slow and tstep
 .include ip/phasmid_bias.spice
+.include ip/phasmid_int1.spice
 .include ip/phasmid_int2.spice
 
 * supplies, references and bias
