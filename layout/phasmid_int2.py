@@ -9,9 +9,8 @@ from phasmid_ota import (PAIR, ROW_SPANS, SWAP, box, draw_risers, footprint, lab
                          ota_rows, place, riser, row_at, swap, top, track_zone, via2, via3, wire)
 
 top.name = "phasmid_int2"
-for _a, _b in [("FBP", "FBN")]:
-    SWAP[_a], SWAP[_b] = _b, _a
-    PAIR[_a], PAIR[_b] = _b, _a
+SWAP.update(FBP="FBN", FBN="FBP")
+PAIR.update(FBP="FBN", FBN="FBP")
 
 # Plan, left half (P; the right half is its mirror image with P and N exchanged):
 #   centre       the OTA and CMFB, fed from the zone below (B3, B4) and from the zone above
@@ -112,8 +111,9 @@ def side_rows(s):
     at = lambda devices: x0 if s < 0 else -(x0 + span(devices))
     if s > 0:
         nmos, pmos, tops = ([mirrored(d) for d in reversed(ds)] for ds in (nmos, pmos, tops))
-    bus = {"VSS": -60.0, "VDD": -61.0, "PH1D": -62.0, "PH2D": -63.0, "PH1DB": -64.0, "PH2DB": -65.0,
-           "VCMO": -66.0}
+    # risers down to the zone, beside the gates
+    bus = {"VSS": -60.0, "VDD": -61.0, "PH1D": -62.0, "PH2D": -63.0, "PH1DB": -64.0,
+           "PH2DB": -65.0, "VCMO": -66.0}
     y = 8.0
     r = row_at(at(nmos), y, "VSS", "p", nmos)
     taps = {net: [X(bus[net])] for net in ("VSS", "PH1D", "PH2D", "PH1DB", "PH2DB", "VCMO")
@@ -144,7 +144,7 @@ def side_rows(s):
 
 def build():
     zone = track_zone(Y_ZONE, ZONE, -FAR["PH2"] - 0.3, FAR["PH2"] + 0.3, {})
-    rows, y_ota = ota_rows(8.0, fingers=4, pair_w=150, pair_nf=10, bus=LOWER, upper=UPPER, phb=PHB)
+    rows, _ = ota_rows(8.0, fingers=4, pair_w=150, pair_nf=10, bus=LOWER, upper=UPPER, phb=PHB)
     buses = {}
     for s in (-1, 1):
         array(s)
