@@ -81,9 +81,9 @@ def array(y0):
             if top_net.startswith("TOP"):
                 via4(cx, cy - 1.6 if top_net == "TOPP" else cy + 1.6)
             elif top_net == "VGP":
-                box("m4", cx - 0.6, cy + 4.8 - INSET, cx + 0.6, cy + 6.0)
+                box("m4", cx - 0.6, cy + 4.8 - INSET, cx + 0.6, cy + 6.5)
             else:
-                box("m4", cx - 0.6, cy - 6.0, cx + 0.6, cy - 4.8 + INSET)
+                box("m4", cx - 0.6, cy - 6.5, cx + 0.6, cy - 4.8 + INSET)
         # channel routes of this column, on its outer side
         if k in (0, 7):
             continue
@@ -109,23 +109,34 @@ def array(y0):
                 box("m3", cx + 4.9, cy - 0.3, cx + PITCH - 4.9, cy + 0.3)
             if (k, j + 1) not in units and j + 1 < rows:
                 box("m3", cx - 0.3, cy + 4.9, cx + 0.3, cy + PITCH - 4.9)
-    # straps: top plates on metal 5 over each row, virtual grounds on metal 4 between rows
+    # straps: top plates on metal 5 over each row, virtual grounds on metal 4 between rows,
+    # 0.8 um wide and 1.16 um clear of the bottom plates beside them: at 0.46 um the fringe to
+    # the plates coupled Cs1's bottom plate to its own virtual ground by 4.4 fF, here by 2.4 fF
     x_lo, x_hi = xc(0) - PITCH / 2, xc(7) + PITCH / 2
     for j in range(1, 8):
         cy = yc(j)
         box("m5", x_lo, cy - 2.4, x_hi, cy - 0.8)
         box("m5", x_lo, cy + 0.8, x_hi, cy + 2.4)
-        box("m4", x_lo, cy + 5.4, x_hi, cy + 6.6)
-        box("m4", x_lo, cy - 6.6, x_hi, cy - 5.4)
+        box("m4", x_lo, cy + 6.1, x_hi, cy + 6.9)
+        box("m4", x_lo, cy - 6.9, x_hi, cy - 6.1)
     # grounded metal-4 shields between the two virtual grounds of each row gap
     for j in range(8):
         sy = yc(j) + 7.5
-        box("m4", -BUS["VSS"], sy - 0.3, BUS["VSS"], sy + 0.3)
+        box("m4", -BUS["VSS"], sy - 0.15, BUS["VSS"], sy + 0.15)
         for s in (-1, 1):
             via3(s * BUS["VSS"], sy)
             riser("VSS", s * BUS["VSS"], sy)
+    # grounded metal-3 shields between each Cs1 bottom-plate channel (metal 2) and the virtual-
+    # ground straps over it (metal 4), one in each row gap, tied to that gap's metal-4 shield:
+    # the coupling of the input to the virtual ground becomes a capacitance to ground on BS
+    for net in ("BSP", "BSN"):
+        for x in routes[net]:
+            for j in range(8):
+                sy = yc(j) + 7.5
+                box("m3", x - 0.3, sy - 1.2, x + 0.3, sy + 1.2)
+                via3(x, sy)
     straps = {"TOPP": [yc(j) - 1.6 for j in range(1, 8)], "TOPN": [yc(j) + 1.6 for j in range(1, 8)],
-              "VGP": [yc(j) + 6.0 for j in range(1, 8)], "VGN": [yc(j) - 6.0 for j in range(1, 8)]}
+              "VGP": [yc(j) + 6.5 for j in range(1, 8)], "VGN": [yc(j) - 6.5 for j in range(1, 8)]}
     return routes, straps, (x_lo, y_lo, x_hi, y_hi)
 
 
@@ -309,11 +320,17 @@ def build():
         if net.startswith("FB"):
             label("m3", routes[net][0], ly, net)
     for s, net in ((-1, "BSP"), (1, "BSN")):
-        # over the buses on metal 4, then down to the switches
-        via3(s * 56.0, levels[net])
-        box("m4", s * 56.0, levels[net] - 0.3, s * 67.5, levels[net] + 0.3)
-        via3(s * 67.5, levels[net])
-        riser(net, s * 67.5, levels[net])
+        # under the buses on metal 2, then down to the switches; where the virtual ground comes
+        # down across it beside the VSS bus, a metal-3 shield from that bus lies between them
+        ly = levels[net]
+        via2(s * 56.0, ly)
+        box("m2", s * 56.0, ly - 0.15, s * 67.5, ly + 0.15)
+        via2(s * 67.5, ly)
+        riser(net, s * 67.5, ly)
+        box("m3", s * 56.6, ly - 0.9, s * BUS["VSS"], ly + 0.9)
+        # a grounded metal-3 riser between that riser and the virtual-ground spine beside it
+        via2(s * 69.5, zone["VSS"])
+        riser("VSS", s * 69.5, zone["VSS"], y0 - 2.0)
     # dummy ring to ground
     for s in (-1, 1):
         box("m3", s * 57.3, y0 + 4.5 * PITCH - 0.3, s * BUS["VSS"], y0 + 4.5 * PITCH + 0.3)
@@ -337,7 +354,7 @@ def build():
         for sy in straps[top_net]:
             box("m5", s * 60.0, sy - 0.8, s * (TOP_SPINE + 0.8), sy + 0.8)
         for sy in straps[vg]:
-            box("m4", s * 60.0, sy - 0.6, s * (VG_SPINE + 0.6), sy + 0.6)
+            box("m4", s * 60.0, sy - 0.4, s * (VG_SPINE + 0.6), sy + 0.4)
         y_s1 = sides[s][0]
         via3(s * TOP_SPINE, y_s1[top_net])
         via4(s * TOP_SPINE, y_s1[top_net])
@@ -346,13 +363,17 @@ def build():
         box("m5", s * TOP_SPINE - 0.8, y_s1[top_net] - 0.8, s * TOP_SPINE + 0.8, top_end + 0.8)
         via3(s * VG_SPINE, y_s1[vg])
         box("m4", s * VG_SPINE - 0.6, y_s1[vg] - 0.6, s * VG_SPINE + 0.6, vg_end + 0.6)
-        # virtual ground across to the input pair, both sides at one height above the NMOS
-        # cascode row's tracks: there it crosses only the VSS, VDD and PH1 buses, the Cs1
-        # bottom-plate riser (BSP, BSN) and the top-plate spine, the same nets on both sides,
-        # while the CMFB's clock risers (PH1B on the left, PH2B on the right) end below it.
-        # Its riser at the pair climbs over that row's tracks, the same on both sides.
+        # virtual ground across to the input pair, the same path on both sides: over the VSS,
+        # VDD and PH1 buses and under the top-plate spine just below the array, clear of the Cs1
+        # bottom-plate riser (BSP, BSN), which ends below it; down beside the VSS bus over the
+        # shield on that riser's jumper; then across at one height above the NMOS cascode row's
+        # tracks, while the CMFB's clock risers (PH1B on the left, PH2B on the right) end below
+        # it. Its riser at the pair climbs over that row's tracks, the same on both sides.
         yv = max(rows["B2"].values()) + 1.2
-        box("m4", s * VG_SPINE, yv - 0.3, s * 2.5, yv + 0.3)
+        y_over = y0 - 0.9
+        box("m4", s * VG_SPINE, y_over - 0.3, s * 58.0, y_over + 0.3)
+        box("m4", s * 57.7, yv - 0.3, s * 58.3, y_over + 0.3)
+        box("m4", s * 58.3, yv - 0.3, s * 2.5, yv + 0.3)
         via3(s * 2.5, yv)
         riser(vg, s * 2.5, yv)
         label("m4", s * VG_SPINE, yv, vg)
