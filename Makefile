@@ -35,7 +35,8 @@ extracted: layout
 	$(PYTHON) scripts/merge_fingers.py build/extracted/phasmid_int1.spice build/extracted/phasmid_int1_merged.spice
 	$(PYTHON) scripts/merge_fingers.py build/extracted/phasmid_int2.spice build/extracted/phasmid_int2_merged.spice
 
-# DAC bottom-plate coupling of the extracted first integrator
+# DAC bottom-plate coupling of the extracted first integrator, and its input nets' coupling to the
+# virtual grounds
 coupling: extracted
 	$(PYTHON) scripts/dac_coupling.py
 

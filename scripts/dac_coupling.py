@@ -1,5 +1,6 @@
 """DAC route coupling and virtual-ground balance of the extracted first integrator: the spread of
-the fourteen DAC units' four-term route errors, and the virtual grounds' total capacitances"""
+the fourteen DAC units' four-term route errors, the virtual grounds' total capacitances, and the
+couplings of the input nets (INP, INN and Cs1's bottom plates BSP, BSN) to the virtual grounds"""
 
 import sys
 from pathlib import Path
@@ -7,6 +8,7 @@ from pathlib import Path
 NETLIST = "build/extracted/phasmid_int1.spice"
 SPREAD_LIMIT_FF = 0.05
 BALANCE_LIMIT_FF = 1.0
+INPUTS = ["inp", "inn", "bsp", "bsn"]
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -88,6 +90,15 @@ def figures(pair, nets):
     return error, terms, total["vgp"] - total["vgn"]
 
 
+def input_coupling(pair, nets):
+    """Coupling of each input net to each virtual ground, in fF: {(input, vg): C}"""
+    missing = [net for net in INPUTS + ["vgp", "vgn"] if net not in nets]
+    if missing:
+        raise BadNetlist("nets missing: " + " ".join(missing))
+    return {(net, vg): pair.get(frozenset((net, vg)), 0.0) * 1e15
+            for net in INPUTS for vg in ("vgp", "vgn")}
+
+
 def spread(values):
     return max(values.values()) - min(values.values())
 
@@ -95,7 +106,9 @@ def spread(values):
 def main(argv):
     path = argv[1] if len(argv) > 1 else NETLIST
     try:
-        error, terms, balance = figures(*read(path))
+        pair, nets = read(path)
+        error, terms, balance = figures(pair, nets)
+        inputs = input_coupling(pair, nets)
     except BadNetlist as error:
         print(f"dac_coupling: {error}")
         return 2
@@ -111,6 +124,13 @@ def main(argv):
     print(f"dac_error_spread_ff = {spread(error):.4f}")
     print(f"dac_error_highest: {worst_high}, lowest: {worst_low}")
     print(f"vg_difference_ff = {balance:.4f}")
+    for net in INPUTS:
+        print(f"  {net}: VGP {inputs[(net, 'vgp')]:.4f}, VGN {inputs[(net, 'vgn')]:.4f} fF")
+    print(f"vg_input_own_ff = {inputs[('bsp', 'vgp')] + inputs[('bsn', 'vgn')]:.4f}")
+    print(f"vg_input_cross_ff = {inputs[('bsn', 'vgp')] + inputs[('bsp', 'vgn')]:.4f}")
+    largest = max(inputs, key=inputs.get)
+    print(f"vg_input_largest_ff = {inputs[largest]:.4f}")
+    print(f"vg_input_largest: {largest[0]} to {largest[1]}")
     failed = False
     if spread(error) > SPREAD_LIMIT_FF:
         print(f"dac_coupling: four-term error spread {spread(error):.4f} fF over the limit of {SPREAD_LIMIT_FF} fF")

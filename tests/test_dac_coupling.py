@@ -77,3 +77,24 @@ def test_bad_input_fails(case):
     code, figures, _ = check(CASES / f"{case}.spice")
     assert code == 2
     assert "dac_error_spread_ff" not in figures
+
+
+def test_input_coupling_known():
+    # BSP to VGP in two capacitors; INN couples to neither virtual ground
+    code, figures, text = check(CASES / "input_known.spice")
+    assert code == 0
+    assert figures["vg_input_own_ff"] == pytest.approx(4.30, abs=1e-6)
+    assert figures["vg_input_cross_ff"] == pytest.approx(3.55, abs=1e-6)
+    assert figures["vg_input_largest_ff"] == pytest.approx(2.20, abs=1e-6)
+    assert "vg_input_largest: bsn to vgn" in text
+    assert "inp: VGP 0.0300, VGN 0.0000 fF" in text
+    assert "inn: VGP 0.0000, VGN 0.0000 fF" in text
+    assert figures["dac_error_spread_ff"] == pytest.approx(0.04, abs=1e-6)
+    assert figures["vg_difference_ff"] == pytest.approx(-0.42, abs=1e-6)
+
+
+def test_input_net_missing_fails():
+    code, figures, text = check(CASES / "input_missing.spice")
+    assert code == 2
+    assert "nets missing: bsn" in text
+    assert "vg_input_own_ff" not in figures

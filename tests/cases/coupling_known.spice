@@ -1,5 +1,7 @@
 * couplings 3.80 to 3.83 fF a side: spread 0.03 fF; VGP 0.5 fF below VGN
 .subckt phasmid_int1 VDD VSS VGP VGN
+X90 bsp swp_g inp VSS sky130_fd_pr__nfet_01v8 w=6 l=0.18
+X91 bsn swn_g inn VSS sky130_fd_pr__nfet_01v8 w=6 l=0.18
 X0 topp dbp0 sky130_fd_pr__cap_mim_m3_1 l=9.6 w=9.6
 Cw1 dbp0 topp 3.80f
 Cw2 dbp0 VSS 20.1f

@@ -3,6 +3,8 @@
 * DBP2's coupling to TOPN 0.04 fF higher: error 3.06 fF, spread 0.04 fF (passes)
 * VGP 0.30 fF below VGN
 .subckt phasmid_int1 VDD VSS VGP VGN
+X90 bsp swp_g inp VSS sky130_fd_pr__nfet_01v8 w=6 l=0.18
+X91 bsn swn_g inn VSS sky130_fd_pr__nfet_01v8 w=6 l=0.18
 X0 topp dbp0 sky130_fd_pr__cap_mim_m3_1 l=9.6 w=9.6
 Cw1 dbp0 topp 3.8000f
 Cw2 dbp0 vgp 0.7000f

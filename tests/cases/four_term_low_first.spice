@@ -4,6 +4,8 @@
 * reversed): DBN6's coupling to VGN 0.20 fF higher (3.30 fF, the highest) and
 * DBP0's to VGN 0.15 fF higher (2.95 fF, the lowest): spread 0.35 fF
 .subckt phasmid_int1 VDD VSS VGP VGN
+X90 bsp swp_g inp VSS sky130_fd_pr__nfet_01v8 w=6 l=0.18
+X91 bsn swn_g inn VSS sky130_fd_pr__nfet_01v8 w=6 l=0.18
 X0 topn dbn6 sky130_fd_pr__cap_mim_m3_1 l=9.6 w=9.6
 Cw1 topn dbn6 3.8200f
 Cw2 vgn dbn6 0.9000f
