@@ -330,3 +330,25 @@ VGP's route to the input pair crossed the CMFB's PH1B riser and VGN's crossed PH
 one height above the NMOS cascode row, where they cross the same nets; what is left is 0.012 fF
 each of side coupling. A first detour for the VGP fault ran metal 3 within 1.2 um of a MIM
 edge (capm.2b_a, capm.11) and was moved to clear it.
+
+## Input nets coupled to the virtual ground
+The extracted int1 coupled BSP to VGP by 4.71 fF and to VGN by 4.10 fF (BSN alike), which
+adds their 0.61 fF difference to Cs1's weight. The Cs1 channels crossed under the virtual-ground
+straps 21 times a net, but most of the coupling was fringe from the seven Cs1 bottom plates on
+metal 3 to the straps on metal 4 that ran 0.46 um from every unit's edge; the virtual ground's
+route to the input pair also crossed the Cs1 riser, and that riser ran 3 um beside the virtual
+ground's spine. The BS path encloses the OTA, so one crossing cannot be avoided. The straps now
+run 1.16 um clear of the plates, grounded metal-3 shields lie over the BS channels in each row
+gap and over the one crossing, which is made on metal 2, and a grounded riser separates the BS
+riser from the spine. BS to VG is now 2.15 fF own and 1.83 fF cross, 0.33 fF apart, all of it
+plate fringe that every unit shares; INP and INN couple to neither virtual ground. The planted
+VGP detour turns inward, as outward it would short to the new shields.
+
+## Second integrator: virtual ground boxed in by clocks
+int1's OTA rows enclose the input pair's gate tracks with the CMFB's phase tracks, so int1's
+virtual ground couples to PH1 by 1.64 fF and to PH2 by 1.21 fF in extraction. Drawn the same
+way, int2 would have done the same. int2's rows above the input pair are fed from a zone above
+and those below from a zone below, PH1B and PH2B are joined outside, and Cs2 and Ci2 sit in two
+mirrored arrays beside the OTA: its virtual grounds couple only to their own top-plate switch
+(PH2 0.229 fF, PH1 0.018 fF a side). Its right-hand switch row first picked its own track
+order (VGP to PH2 0.248 fF against VGN 0.238 fF) and now reuses the left row's.
