@@ -195,11 +195,14 @@ def side_rows(y, s):
         pmos = [mirrored(spec) for spec in reversed(pmos)]
         boot = [mirrored(spec) for spec in reversed(boot)]
     r2 = row_at(x0 + 9.0 if s < 0 else -(x0 + 9.0 + span(pmos)), y, "VDD", "n", pmos)
-    place(r2, {"VDD": [s * BUS["VDD"]], "PH1D": [s * BUS["PH1D"]], phb: [xphb], p: [xp]},
+    # the bootstrap row takes VDD from this row's rail beside it, not from the bus: a track out
+    # to the bus would cross the OTA's phase tracks at the height of its PMOS cascode row
+    xvdd = X(x0 + 5.0)
+    place(r2, {"VDD": [s * BUS["VDD"], xvdd], "PH1D": [s * BUS["PH1D"]], phb: [xphb], p: [xp]},
           like=LEFT.get("S2") if s > 0 else None)
     y += r2.height + 1.5
     r3 = row_at(x0 if s < 0 else -(x0 + span(boot)), y, top, "n", boot)
-    place(r3, {"VDD": [s * BUS["VDD"]], g: [xg], p: [xp], top: [xtop]},
+    place(r3, {"VDD": [xvdd], g: [xg], p: [xp], top: [xtop]},
           like=LEFT.get("S3") if s > 0 else None)
     if s < 0:
         LEFT.update(S1=r, S2=r2, S3=r3)
@@ -296,7 +299,7 @@ def build():
                       {n: both(n) for n in zone_nets})
     for n in zone_nets:
         label("m2", -BUS["VCMI"], zone[n], n)
-    rows, y = ota_rows(6.0, fingers=17, pair_w=150, pair_nf=10, bus=BUS)
+    rows, y = ota_rows(6.0, fingers=32, pair_w=150, pair_nf=10, bus=BUS)
     # ports on the tracks and buses that carry them
     for n in ("OUTP", "OUTN", "CMO", "VCMO", "VBCM", "VBPC"):
         label("m2", 0.0 if n in ("CMO", "VCMO", "VBCM") else (-12.0 if n[-1] != "N" else 12.0),

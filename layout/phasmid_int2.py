@@ -144,7 +144,8 @@ def side_rows(s):
 
 def build():
     zone = track_zone(Y_ZONE, ZONE, -FAR["PH2"] - 0.3, FAR["PH2"] + 0.3, {})
-    rows, _ = ota_rows(8.0, fingers=4, pair_w=150, pair_nf=10, bus=LOWER, upper=UPPER, phb=PHB)
+    rows, _ = ota_rows(8.0, fingers=8, pair_w=150, pair_nf=10, bus=LOWER, upper=UPPER, phb=PHB,
+                       width=33.5)
     buses = {}
     for s in (-1, 1):
         array(s)

@@ -349,43 +349,77 @@ def track_zone(y, nets, x0, x1, taps):
 ROW_SPANS = {}
 
 
-def ota_rows(y, fingers, pair_w, pair_nf, bus, upper=None, phb=10.5):
+def shares(fingers, width, left):
+    """Fingers of each of the fewest stacked rows whose devices, left(n) the left half at n
+    fingers, stay within +-width: the count shared out as evenly as it goes, larger first"""
+    for n in range(1, fingers + 1):
+        devices = left(-(-fingers // n))
+        total = 2 * sum(footprint(d) for d in devices) + 0.7 * (2 * len(devices) - 1) + 0.4
+        if total / 2 + 1.1 <= width:
+            return [fingers // n + (k < fingers % n) for k in range(n)]
+    raise SystemExit(f"no row of one finger a device fits within {width} um")
+
+
+def stacked(rows, name, y, share, draw, first=1):
+    """Draws a row for each share of the fingers, one above the other, numbered from first:
+    row 1 keeps the name, the others get _2, _3 and so on. Returns the y above them."""
+    for i, n in enumerate(share, first):
+        key = name if i == 1 else f"{name}_{i}"
+        r, taps = draw(y, n)
+        rows[key] = place(r, taps)
+        ROW_SPANS[key] = r.span
+        y += r.height + 1.5
+    return y
+
+
+def ota_rows(y, fingers, pair_w, pair_nf, bus, upper=None, phb=10.5, width=58.0):
     """Folded-cascode OTA and SC CMFB, mirrored about x = 0, from y up. 'fingers' is the OTA's
     parameter: sources split between the two interdigitated halves, tail 2*fingers, cascodes and
     sinks 'fingers' each. The input pair (total w and nf) is a common-centroid quad of two rows
     of nf/2 fingers per device, with end dummies. bus holds the left-side x of the VDD, VSS,
     PH1 and PH2 risers (the right side is the mirror image); upper, if given, those of the rows
     above the input pair, which are then fed from above; phb the x of the riser that joins the
-    CMFB's PH1B (and, mirrored, PH2B) in the rows below and above the input pair. Returns each
-    row's tracks and the top; ROW_SPANS keeps each row's track spans."""
+    CMFB's PH1B (and, mirrored, PH2B) in the rows below and above the input pair. A row wider
+    than +-width (the buses beside it) is drawn as stacked rows of the same pattern, each with
+    its share of every device's fingers, their gates joined by risers at +-12 and +-13 um.
+    Returns each row's tracks and the top; ROW_SPANS keeps each row's track spans."""
     both = lambda net: [-bus[net], bus[net]]
     above = both if upper is None else (lambda net: [-upper[net], upper[net]])
-    f, h = fingers, (fingers + 1) // 2
-    wf, k = pair_w / pair_nf, pair_nf // 2
+    f, wf, k = fingers, pair_w / pair_nf, pair_nf // 2
     rows = {}
+
     # sources and tail on VBP, interdigitated
-    sp9 = ("p", 4, 1, h, "VBP", alternate("VDD", "PP", h), "l")
-    tail = ("p", 4, 1, f, "VBP", alternate("VDD", "TAIL", f), "l")
-    sn8 = ("p", 4, 1, f - h, "VBP", alternate("VDD", "PN", f - h), "l")
-    r = symmetric_row(y, "VDD", "n", [sp9, tail, sn8])
-    rows["B3"] = place(r, {"VDD": both("VDD"), "PP": [-4.5], "PN": [4.5], "TAIL": [0.0]})
-    ROW_SPANS["B3"] = r.span
-    y += r.height + 1.5
-    # PMOS cascodes and the CMFB PMOS switches
-    left = [("p", 0.84, 0.15, 1, "PH1", ["VDD", "PH1B"], "l"),
-            ("plvt", 1, 0.35, 1, "PH2B", ["RTP", "VBCM"], "l"),
-            ("plvt", 1, 0.35, 1, "PH2B", ["RBP", "VCMO"], "l"),
-            ("plvt", 1, 0.35, 1, "PH1B", ["RTP", "CMO"], "l"),
-            ("plvt", 1, 0.35, 1, "PH1B", ["RBP", "OUTP"], "l"),
-            ("plvt", 10, 1, f, "VBPC", alternate("PP", "OUTP", f), "l")]
-    r = symmetric_row(y, "VDD", "n", left, ("p", 0.84, 0.15, 1, "PH2", ["PH2B", "VDD"], "r"))
-    rows["B4"] = place(r, {"VDD": both("VDD"), "PP": [-4.5], "PN": [4.5], "OUTP": [-3.5, -20.0],
-                           "OUTN": [3.5, 20.0], "RBP": [-5.5, -30.0], "RBN": [5.5, 30.0],
-                           "RTP": [-6.5], "RTN": [6.5], "CMO": [-7.5, 7.5],
-                           "VCMO": [-8.5, 8.5], "VBCM": [-9.5, 9.5], "PH1B": [-phb],
-                           "PH2B": [phb], "PH1": both("PH1"), "PH2": both("PH2")})
-    ROW_SPANS["B4"] = r.span
-    y += r.height + 1.5
+    def b3(f):
+        h = (f + 1) // 2
+        return [("p", 4, 1, h, "VBP", alternate("VDD", "PP", h), "l"),
+                ("p", 4, 1, f, "VBP", alternate("VDD", "TAIL", f), "l"),
+                ("p", 4, 1, f - h, "VBP", alternate("VDD", "PN", f - h), "l")]
+    share = shares(fingers, width, b3)
+    gates = {"VBP": [-12.0, 12.0]} if len(share) > 1 else {}
+    y = stacked(rows, "B3", y, share, lambda y, f: (
+        symmetric_row(y, "VDD", "n", b3(f)),
+        {"VDD": both("VDD"), "PP": [-4.5], "PN": [4.5], "TAIL": [0.0], **gates}))
+
+    # PMOS cascodes and the CMFB PMOS switches; rows of further cascode fingers below them
+    def b4(f, switches=True):
+        return [("p", 0.84, 0.15, 1, "PH1", ["VDD", "PH1B"], "l"),
+                ("plvt", 1, 0.35, 1, "PH2B", ["RTP", "VBCM"], "l"),
+                ("plvt", 1, 0.35, 1, "PH2B", ["RBP", "VCMO"], "l"),
+                ("plvt", 1, 0.35, 1, "PH1B", ["RTP", "CMO"], "l"),
+                ("plvt", 1, 0.35, 1, "PH1B", ["RBP", "OUTP"], "l")][:5 if switches else 0] + \
+               [("plvt", 10, 1, f, "VBPC", alternate("PP", "OUTP", f), "l")]
+    share = shares(fingers, width, b4)
+    gates = {"VBPC": [-12.0, 12.0]} if len(share) > 1 else {}
+    y = stacked(rows, "B4", y, share[1:], first=2, draw=lambda y, f: (
+        symmetric_row(y, "VDD", "n", b4(f, switches=False)),
+        {"VDD": both("VDD"), "PP": [-4.5], "PN": [4.5], "OUTP": [-3.5], "OUTN": [3.5], **gates}))
+    y = stacked(rows, "B4", y, share[:1], lambda y, f: (
+        symmetric_row(y, "VDD", "n", b4(f), ("p", 0.84, 0.15, 1, "PH2", ["PH2B", "VDD"], "r")),
+        {"VDD": both("VDD"), "PP": [-4.5], "PN": [4.5], "OUTP": [-3.5, -20.0],
+         "OUTN": [3.5, 20.0], "RBP": [-5.5, -30.0], "RBN": [5.5, 30.0],
+         "RTP": [-6.5], "RTN": [6.5], "CMO": [-7.5, 7.5],
+         "VCMO": [-8.5, 8.5], "VBCM": [-9.5, 9.5], "PH1B": [-phb],
+         "PH2B": [phb], "PH1": both("PH1"), "PH2": both("PH2"), **gates}))
     # input pair: a common-centroid quad in two rows, with end dummies, in its own well
     dummy = ("plvt", wf, 0.5, 1, "TAIL", ["TAIL", "TAIL"], "l")
     a = ("plvt", wf, 0.5, k, "VGN", alternate("TAIL", "FN", k), "l")
@@ -413,14 +447,17 @@ def ota_rows(y, fingers, pair_w, pair_nf, bus, upper=None, phb=10.5):
     ROW_SPANS["B2"] = r.span
     y += r.height + 1.5
     # sinks on VBN and CMI, interdigitated
-    sp = ("n", 2, 1, h, "VBN", alternate("VSS", "FP", h), "l")
-    cp = ("n", 2, 1, h, "CMI", alternate("VSS", "FP", h), "l")
-    sn = ("n", 2, 1, f - h, "VBN", alternate("VSS", "FN", f - h), "l")
-    cn = ("n", 2, 1, f - h, "CMI", alternate("VSS", "FN", f - h), "l")
-    r = symmetric_row(y, "VSS", "p", [sp, cp, sn, cn])
-    rows["B1"] = place(r, {"VSS": above("VSS"), "FP": [-1.5], "FN": [1.5]})
-    ROW_SPANS["B1"] = r.span
-    y += r.height
+    def b1(f):
+        h = (f + 1) // 2
+        return [("n", 2, 1, h, "VBN", alternate("VSS", "FP", h), "l"),
+                ("n", 2, 1, h, "CMI", alternate("VSS", "FP", h), "l"),
+                ("n", 2, 1, f - h, "VBN", alternate("VSS", "FN", f - h), "l"),
+                ("n", 2, 1, f - h, "CMI", alternate("VSS", "FN", f - h), "l")]
+    share = shares(fingers, width, b1)
+    gates = {"VBN": [-12.0, 12.0], "CMI": [-13.0, 13.0]} if len(share) > 1 else {}
+    y = stacked(rows, "B1", y, share, lambda y, f: (
+        symmetric_row(y, "VSS", "p", b1(f)), {"VSS": above("VSS"), "FP": [-1.5], "FN": [1.5], **gates}))
+    y -= 1.5
     # CMFB capacitors beside the input pair: sense (CMO over OUTP) and switched (RTP over RBP)
     for s in (-1, 1):
         p = "P" if s < 0 else "N"
