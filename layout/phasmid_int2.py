@@ -144,8 +144,12 @@ def side_rows(s):
 
 def build():
     zone = track_zone(Y_ZONE, ZONE, -FAR["PH2"] - 0.3, FAR["PH2"] + 0.3, {})
-    rows, _ = ota_rows(8.0, fingers=8, pair_w=150, pair_nf=10, bus=LOWER, upper=UPPER, phb=PHB,
-                       width=33.5)
+    # rows within the risers at +-34.5 um; up to 10 fingers each row fits in one, and the OTA
+    # ends below the zone above, which is drawn for that height
+    rows, y_ota = ota_rows(8.0, fingers=8, pair_w=150, pair_nf=10, bus=LOWER, upper=UPPER,
+                           phb=PHB, width=33.5)
+    if y_ota + 0.6 > Y_UPPER_ZONE:
+        raise SystemExit(f"the OTA reaches {y_ota:.2f} um, into the zone above at {Y_UPPER_ZONE} um")
     buses = {}
     for s in (-1, 1):
         array(s)

@@ -349,13 +349,17 @@ def track_zone(y, nets, x0, x1, taps):
 ROW_SPANS = {}
 
 
+def half_width(left):
+    """Half the width of a symmetric row of these left-half devices, with its well"""
+    total = 2 * sum(footprint(d) for d in left) + 0.7 * (2 * len(left) - 1) + 0.4
+    return total / 2 + 1.1
+
+
 def shares(fingers, width, left):
     """Fingers of each of the fewest stacked rows whose devices, left(n) the left half at n
     fingers, stay within +-width: the count shared out as evenly as it goes, larger first"""
     for n in range(1, fingers + 1):
-        devices = left(-(-fingers // n))
-        total = 2 * sum(footprint(d) for d in devices) + 0.7 * (2 * len(devices) - 1) + 0.4
-        if total / 2 + 1.1 <= width:
+        if half_width(left(-(-fingers // n))) <= width:
             return [fingers // n + (k < fingers % n) for k in range(n)]
     raise SystemExit(f"no row of one finger a device fits within {width} um")
 
@@ -438,6 +442,8 @@ def ota_rows(y, fingers, pair_w, pair_nf, bus, upper=None, phb=10.5, width=58.0)
             ("nlvt", 1, 0.15, 1, "PH1", ["RTP", "CMO"], "l"),
             ("nlvt", 1, 0.15, 1, "PH1", ["RBP", "OUTP"], "l"),
             ("n", 1.2, 0.5, f, "VBNC", alternate("FP", "OUTP", f), "l")]
+    if half_width(left) > width:
+        raise SystemExit(f"the NMOS cascode row is wider than +-{width} um at {f} fingers")
     r = symmetric_row(y, "VSS", "p", left, ("n", 0.42, 0.15, 1, "PH2", ["PH2B", "VSS"], "r"))
     rows["B2"] = place(r, {"VSS": above("VSS"), "FP": [-1.5], "FN": [1.5], "OUTP": [-3.5],
                            "OUTN": [3.5], "RBP": [-5.5], "RBN": [5.5], "RTP": [-6.5, -26.0],
