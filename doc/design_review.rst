@@ -5,7 +5,9 @@ The plan was reviewed before any circuit existed, by readers who had no part in 
 concrete cases by hand and with an ideal loop model. A second reading of the plan and the
 specification added case C1. The first whole circuit was then reviewed on its netlists,
 benches and runs (cases R1 to R6), and the plan for the drawn integrator and the model once
-more (cases P1 to P5). Every case below
+more (cases P1 to P5). The built design, with the first integrator drawn and the model and the
+output logic in place, was reviewed on its files and on runs made for the review (cases R7 to
+R16 and R21). Every case below
 changed the design; none eased a limit. The result of each test is kept in
 ``doc/review.md``.
 
@@ -179,3 +181,78 @@ changed the design; none eased a limit. The result of each test is kept in
      - The flag is set after 16 cycles in a row.
      - The logic bench: the flag low at +-0.9 V and for a -1 dBFS sine, set at +-1.1 V.
        No failed check in 11,627 cycles.
+   * - R7
+     - The code reached the DAC after PH2's rise and nothing said so: ``decision_margin_ns``
+       read -0.071 ns in slow mode and 0.0016 ns in fast mode at ss_hot, while the settling
+       benches stepped their comparator by 3 mV, which decides faster than the 10 uV case.
+     - Medium
+     - The settling benches switch the DAC from a comparator at its corner's slowest decision;
+       the PH2 margin of the slowest decision is printed and, while negative, listed as open.
+     - ``settle_fast`` and ``settle_slow`` at every corner; ``comp_check`` and ``dc_fast``,
+       ``dc_slow`` print the margin.
+   * - R8
+     - The first integrator settled with 8 % margin at ss_hot (50.7 ns, tau 7.10 ns against the
+       plan's 5.5 ns) and missed at the crossing ff, 125 C, 1.62 V with high passives
+       (57.18 ns).
+     - High
+     - More gm in int1's OTA: 32 fingers in place of 17.
+     - ``settle_fast`` at every corner, and at both crossings in
+       ``signoff/phasmid_crossings.toml`` with an own row at 45 ns.
+   * - R9
+     - The second integrator's OTA fell to 47.35 dB in slow mode at ff, 125 C, 1.62 V.
+     - Medium
+     - int2's OTA at 8 fingers in place of 4, so its input pair stays out of triode.
+     - ``ota_slow`` in ``signoff/phasmid_crossings.toml`` at both crossings.
+   * - R10
+     - The crossings had their own runner and judge, which parsed ``signoff sim``'s output and
+       skipped a missing figure.
+     - Medium
+     - ``tb/crossings.toml`` is a configuration that signoff judges (``make crossings``, outside
+       CI); the mended cases are rows of ``signoff/phasmid_crossings.toml``, which CI runs.
+     - ``doc/crossings.md`` gives signoff's table of that run; CI's run of the crossings
+       configuration.
+   * - R11
+     - With VDD at 0 and INP at 1.05 V the summing network's transmission gate forward-biased
+       its PMOS drain into an n-well on VDD: 0.54 mA steady.
+     - High
+     - The summing network samples u through bootstrapped NMOS switches; no input pin
+       reaches a p+ junction.
+     - ``refs_first``: steady pin currents at VDD = 0 with each input pin at 1.3 V.
+   * - R12
+     - ``refs_first`` counted normal switching current (1.35 pC into VREFN at each PH1 rise)
+       as power-up current.
+     - Medium
+     - Peaks are judged only while VDD is more than 0.4 V below the pin; the steady
+       unpowered currents are printed.
+     - ``refs_first`` at tt, ss_hot and ff_cold (DR10's figures).
+   * - R14
+     - Each comparator input pair had its own resistor tail, so at the outer taps the pairs ran
+       unequal currents and a common-mode shift of the summing node moved D0 and D6 by 0.35 to
+       0.45 of the shift, in opposite senses.
+     - Medium
+     - Tails from a local reference inside the comparator, which do not follow the tap.
+     - The trip-point deck with the common mode moved by +-20 mV; ``comp_offset`` and
+       ``comp_check`` at every corner.
+   * - R15
+     - The DAC units in row order bowed 6 gamma under a vertical gradient of gamma a pitch;
+       0.02 %/pitch cost 2.7 dB in the model.
+     - Medium
+     - The elements sit in rows 3, 1, 5, 0, 4, 6, 2: 2 gamma in y and 1.71 gamma in x.
+     - ``scripts/dac_gradient.py`` on the drawn placement (``make layout``); the model with
+       0.02 %/pitch once.
+   * - R16
+     - The coupling check held one of a unit's four coupling terms; a detour reaching only the
+       other side's top plate or virtual ground passed. The virtual grounds crossed different
+       clock risers, and the Cs1 routes crossed the virtual grounds.
+     - High
+     - The check judges the spread of the four-term error; VGP and VGN are drawn as mirror
+       images over the same nets; the virtual-ground straps moved clear of the Cs1 plates and
+       shielded from its routes.
+     - ``make coupling``; planted detours under TOPP, TOPN and VGP, each caught.
+   * - R21
+     - ``make cost`` summed run folders' wall times and left out DRC, LVS, extraction, the
+       faults' rebuilds and the tests.
+     - Medium
+     - ``.ci/run`` prints the user and system CPU and the wall time of the whole run.
+     - The clean-clone run's printed figures.
+

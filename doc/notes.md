@@ -352,3 +352,15 @@ and those below from a zone below, PH1B and PH2B are joined outside, and Cs2 and
 mirrored arrays beside the OTA: its virtual grounds couple only to their own top-plate switch
 (PH2 0.229 fF, PH1 0.018 fF a side). Its right-hand switch row first picked its own track
 order (VGP to PH2 0.248 fF against VGN 0.238 fF) and now reuses the left row's.
+
+## First integrator's OTA at 32 fingers outgrew its space
+At 32 fingers the single rows of sources and tail and of sinks ran to +-87 um, over the metal-3
+buses at +-59.5 to +-66.5 um and into the side rows, and LVS found the supplies shorted. The OTA
+module now draws a row that would pass its width (58 um in int1, inside the VSS bus; 33.5 um in
+int2, inside its risers) as the fewest stacked rows of the same pattern, each with its share of
+every device's fingers and the split rows' gates joined by risers: at 32 fingers the sources and
+tail and the sinks are two rows of 16 each. The extra row raised the PMOS cascode row to the
+height of the bootstrap row beside it, whose VDD track then crossed the cascode row's phase
+tracks (VDD shorted to PH2 in LVS); the bootstrap row now takes VDD from the rail of the PMOS
+switch row below it. int1 grew from 62,959 to 66,741 um2 and its wiring from 3,714 to 4,212 fF;
+int2's plan holds its OTA up to 10 fingers and the script refuses a taller one.
