@@ -36,8 +36,10 @@ XCIP VGP FBP sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
 XCIN VGN FBN sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
 
 * amplifier at a quarter of int1's current: it drives a fifth of the load and its errors are
-* shaped by the loop; VGP feeds the inverting input
-XOTA VDD VSS VGN VGP OUTP OUTN CMI VBN VBNC VBP VBPC phasmid_ota fingers=4
+* shaped by the loop; VGP feeds the inverting input. 8 fingers: at 4 the input pair (as wide as
+* int1's) sat 9 mV above its tail in slow mode at ff, 125 C, 1.62 V, 79 mV from its fold node,
+* and the gain fell to 47.4 dB; at 6, 49.9 dB
+XOTA VDD VSS VGN VGP OUTP OUTN CMI VBN VBNC VBP VBPC phasmid_ota fingers=8
 XCMFB VDD VSS OUTP OUTN VCMO VBCM PH1 PH2 CMO phasmid_cmfb
 
 * wire load (estimate; dropped once drawn)
