@@ -1,7 +1,12 @@
-"""Quantizer figures for the model: trip points at the seven taps and the summing gains."""
+"""Quantizer figures for the model: trip points at the seven taps and the summing gains.
+
+With --cm-shift V it runs the trip-point deck with the drive's common mode at VCMO, VCMO + V and
+VCMO - V instead, and prints how far each trip point moves on the summing node, in millivolts
+and as a fraction of the node's own common-mode shift (the drive's times the attenuation)."""
 
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -166,6 +171,40 @@ def summing_gains(text):
 
 # Bench
 
+def trip_run(header, netlist, folder, mode, dcm=0.0):
+    """Taps, trip points and offsets from one run of the trip deck with the drive's common
+    mode moved by dcm volts."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    params = f"period={MODES[mode]:.9g} dcm={dcm:.9g}"
+    return trip_points(deck.run_deck(folder, deck.write_deck(folder, TRIP_DECK, header, netlist, params)))
+
+
+# attenuation from the drive to the summing node, as tb/model_quant_trip.sp sets it
+ATTENUATION = 0.905
+
+
+def common_mode_moves(header, netlist, folder, mode, shift):
+    """Trip points at the drive's common mode 0, +shift and -shift, and each one's move."""
+    if mode not in MODES:
+        raise QuantError(f"mode {mode}: not one of {sorted(MODES)}")
+    if not 0 < shift < 0.1:
+        raise QuantError(f"a common-mode shift of {shift} V: give 0 to 0.1 V")
+    trips = {}
+    for name, dcm in (("zero", 0.0), ("plus", shift), ("minus", -shift)):
+        say(f"blocks_quant {mode}: trip points with the drive's common mode moved {1e3 * dcm:+.1f} mV")
+        trips[name] = trip_run(header, netlist, Path(folder) / f"cm_{name}", mode, dcm)[1]
+    node = ATTENUATION * shift
+    figures = {}
+    for name in ("plus", "minus"):
+        moves = [after - before for after, before in zip(trips[name], trips["zero"])]
+        figures[f"move_{name}_mv"] = [1e3 * move for move in moves]
+        figures[f"ratio_{name}"] = [move / node for move in moves]
+    worst = max(abs(ratio) for name in ("plus", "minus") for ratio in figures[f"ratio_{name}"])
+    return {"trip_v": trips["zero"], **figures, "worst_ratio": worst}
+
+
 def simulate(header, netlist, folder, mode):
     """Simulate the two decks at the header's corner and draw; figures in volts."""
     if mode not in MODES:
@@ -176,7 +215,7 @@ def simulate(header, netlist, folder, mode):
     period = MODES[mode]
 
     say(f"blocks_quant {mode}: trip points of the seven comparators at {period * 1e9:g} ns")
-    text = deck.run_deck(folder, deck.write_deck(folder, TRIP_DECK, header, netlist, f"period={period:.9g}"))
+    text = deck.run_deck(folder, deck.write_deck(folder, TRIP_DECK, header, netlist, f"period={period:.9g} dcm=0"))
     taps, trips, offsets = trip_points(text)
     periods = 1 + max(int(row[0]) for row in strobes(text))
     say(f"blocks_quant {mode}: {periods} strobes, offsets {' '.join(f'{1e3 * value:+.3f}' for value in offsets)} mV")
@@ -207,12 +246,20 @@ def say(message):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=sorted(MODES))
-    parser.add_argument("--header", required=True)
-    parser.add_argument("--netlist", required=True)
-    parser.add_argument("--folder", required=True)
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--cm-shift", type=float, metavar="V",
+                        help="run the trip deck with the drive's common mode at 0, +V and -V")
     options = parser.parse_args()
+    if not (options.header and options.netlist and options.folder):
+        parser.error("give --header, --netlist and --folder, or run it as a signoff command bench")
     try:
-        figures = simulate(options.header, options.netlist, options.folder, options.mode)
+        if options.cm_shift is not None:
+            figures = common_mode_moves(options.header, options.netlist, options.folder, options.mode,
+                                        options.cm_shift)
+        else:
+            figures = simulate(options.header, options.netlist, options.folder, options.mode)
     except (QuantError, OSError) as error:
         print(f"error: {error}", file=sys.stderr, flush=True)
         return 1

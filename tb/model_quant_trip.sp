@@ -1,6 +1,7 @@
 * model_quant_trip: trip points of the seven comparators at their own taps
 
-* The deck that runs this adds the header, the cells and the clock period, `.param period`.
+* The deck that runs this adds the header, the cells, the clock period and the drive's
+* common-mode shift from VCMO, `.param period=... dcm=...` (dcm = 0 for the model).
 * Edges follow phasmid_clkgen's outputs, measured from its CLK input at tt with 1 pF on each
 * phase: CK rises 1.0 ns after CLK falls and PH2 3.6 ns after it; PH2 falls 0.7 ns after CLK
 * rises, PH1D rises 3.5 ns and CK falls 3.8 ns after it. Here CLK would rise at a quarter of
@@ -47,8 +48,8 @@ Vw1 w1 0 pulse(0 1 '0.25*period+3.0n' 1n 1n '0.5*period-2.3n' {period})
 * from the nominal threshold, the node moves by about att times as much, and the deck reads
 * the node itself. 100 GOhm gives the top plates a path for the operating point.
 .subckt mq_drive SP SN X W1 W2 VCMO tn=0
-Bsp bsp 0 v={cm}+0.5*({tn/att}+v(X))
-Bsn bsn 0 v={cm}-0.5*({tn/att}+v(X))
+Bsp bsp 0 v={cm+dcm}+0.5*({tn/att}+v(X))
+Bsn bsn 0 v={cm+dcm}-0.5*({tn/att}+v(X))
 Bdp bsp bp i=v(W1)*(v(bsp)-v(bp))/1.14k
 Bdn bsn bn i=v(W1)*(v(bsn)-v(bn))/1.14k
 Brp bp VCMO i=v(W2)*(v(bp)-v(VCMO))/1.14k
