@@ -37,8 +37,13 @@ Rinp inps inp 50
 Rinn inns inn 50
 
 * code: D0..D2 high, D4..D6 low; D3 from a comparator whose input steps from -3 mV to +3 mV
-* with the input, so the DAC follows a decision as late as this corner makes one near its
-* threshold (3 mV clears the comparator's own offset at every corner)
+* with the input, so that the DAC follows a decision of the comparator strobed by the clock
+* generator (3 mV clears the comparator's own offset at every corner). A decision 10 uV from
+* the trip point, the slowest, also lands before PH2 rises at every corner (comp_check's
+* comp_ph2_margin row: 1.25 ns at ff_cold, 1.79 ns at ss_cold), so the DAC's bottom plates move
+* before the top plates meet the virtual ground in either case. This deck cannot place its
+* comparator 10 uV from its trip point itself: at its tolerance the trip point moves by
+* millivolts with the time steps.
 Vdh dhs 0 {vdd}
 Rdh dhs dh 50
 Rdl 0 dl 50
