@@ -3,11 +3,11 @@
 * comparator: Q = 1 when v(SP)-v(SN) > v(RP)-v(RN)
 * Short nfets are at L 0.18 and 1.2 times as wide: at L 0.15 the kit's ff model at -40 C stalls
 * Newton at every strobe, which made the whole modulator slow to simulate at ff_cold.
-.subckt phasmid_comp VDD VSS SP SN RP RN CK Q QB rlen=2150
+.subckt phasmid_comp VDD VSS SP SN RP RN CK Q QB
 
 * input pairs, SP against RP and SN against RN, drains crossed
 * The preamplifier is always on: no gated tail, and the same input capacitance in every phase.
-* 0.55 uA a device at tt, weak inversion; 8 um2 each: sigma(Vth) 2 mV, all four 4.1 mV
+* 0.65 uA a device at tt, weak inversion; 8 um2 each: sigma(Vth) 2 mV, all four 4.1 mV
 * 25 fF at SP with the cascodes, as the cell it replaced, so the taps stand
 XA1 AX SP SA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=2 ad=1 as=1.16 pd=5 ps=9.16
 XA2 AY RP SA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=2 ad=1 as=1.16 pd=5 ps=9.16
@@ -20,23 +20,26 @@ XB2 AX RN SB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=2 ad=1 as=1.16 pd=5 ps=9
 XKX X VDD AX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XKY Y VDD AY VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* tails, matched current sources: two units each of a local reference; 1.1 uA a
-* pair at tt (0.84 at ss_hot, 0.83 at ss_cold, 1.4 at ff_cold), and 0.55 uA in the reference
+* tails, matched current sources: two units each of a local reference; 1.3 uA a pair at tt
+* (1.0 at ss_hot and ss_cold, 1.7 at ff_cold), 0.65 uA in the reference
 * With a 260 kOhm resistor for each tail, a pair's current followed its own inputs: at the
 * outer taps 1.4 and 0.9 uA, so the pairs' gm differed and a common-mode shift of the summing
-* node moved the outer thresholds by 0.27 of it. Long and wide for a high output resistance
-* and 2 % of current mismatch (sigma) between the two tails.
-XTA SA NR VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=1 as=2.32 pd=9 ps=17.16
-XTB SB NR VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=1 as=2.32 pd=9 ps=17.16
+* node moved the outer thresholds by 0.3 of it (under 0.03 with these). Long and wide for a high
+* output resistance and a few percent of current mismatch (sigma) between the two tails.
+* At 0.84 uA at ss_hot (reference of 2150 um) X and Y sat 70 mV higher than with the resistor
+* tails, and in the whole modulator (dc_fast and dc_slow at ss_hot) set-reset latches lost
+* their state as the strobe fell, twice in 450 cycles; at 1.0 uA, as the resistor tails gave
+* there, none did in 450 fast and 310 slow cycles.
+XTA SA NR VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=2 as=2.32 pd=9 ps=17.16
+XTB SB NR VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=2 as=2.32 pd=9 ps=17.16
 
 * local reference: a res_high_po from VDD into a unit diode, so that the tails follow VDD and
 * the resistor corner as the loads do and X and Y keep their headroom
-XRR VDD NR VSS sky130_fd_pr__res_high_po_0p35 l={rlen}
+XRR VDD NR VSS sky130_fd_pr__res_high_po_0p35 l=1800
 XMR NR NR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* loads, 450 kOhm: gain 5.4 at tt, X and Y 0.5 V below VDD, tau 6 ns
-* 1.7 times the tail, so that the drop follows the tail's voltage and leaves the cascodes
-* 0.3 V at ss_hot.
+* loads, 450 kOhm: X and Y 0.6 V below VDD at tt, tau 6 ns; the tails' reference is a
+* res_high_po too, so that the drop follows the resistor corner.
 XLX VDD X VSS sky130_fd_pr__res_high_po_0p35 l=480
 XLY VDD Y VSS sky130_fd_pr__res_high_po_0p35 l=480
 

@@ -28,8 +28,8 @@ BENCHES = [
     ("settle_slow", 0, ["settle_ns"]),
     ("sampler", 0, ["thd_dbc"]),
     ("comp_offset", 20, ["offset_mv"]),
-    ("comp_check", 0, ["undecided", "wrong", "edges_between", "decision_ns", "kick_sum_mv",
-                       "kick_tap_mv"]),
+    ("comp_check", 0, ["undecided", "wrong", "edges_between", "decision_ns", "ph2_margin_10uv_ns",
+                       "kick_sum_mv", "kick_tap_mv"]),
     ("dac_units", 0, ["dac_sigma_pct", "cs_p_pct", "cs_n_pct", "dac_unit_ff"]),
 ]
 

@@ -11,14 +11,21 @@ Rrefp refp_s vrefp 10
 Vrefn refn_s 0 {vrefn}
 Rrefn refn_s vrefn 10
 
-* strobe from the clock generator, 8 MHz: CLK falls at 64 ns + k*125 ns, CK rises about 1 ns
-* later as PH1 falls and falls as PH1 rises, when the summing node takes its next value; CK
-* and the phases carry the modulator's loads (seven comparators and wire, the switch gates)
+* strobe, 8 MHz, through 50 Ohm: rises at 65 ns + k*125 ns as PH1 falls, falls as PH1 rises
+* and the summing node takes its next value
+Vck ck_s 0 pulse(0 {vdd} 65n 0.2n 0.2n 69.6n 125n)
+Rck ck_s ck 50
+Cck ck 0 50f
+
+* clock generator with the modulator's loads (seven comparators and wire on its strobe, the
+* switch gates on its phases), for its delay from the strobe's rise to PH2's rise. Its clock
+* stands still until the last run: switching, it made each run of the bisection eight times
+* slower at this tolerance.
 .include ip/phasmid_clkgen.spice
-Vclk clk_s 0 pulse({vdd} 0 63.5n 1n 1n 61.5n 125n)
+Vclk clk_s 0 pulse({vdd} {vdd} 63.5n 1n 1n 61.5n 125n)
 Rclk clk_s clk 50
-Xcg vdd 0 clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db ck phasmid_clkgen
-Cck ck 0 0.25p
+Xcg vdd 0 clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db ckg phasmid_clkgen
+Cckg ckg 0 0.25p
 Cph1 ph1 0 1p
 Cph2 ph2 0 1p
 Cph1d ph1d 0 1p
@@ -68,11 +75,13 @@ Cqk qk 0 10f
 Xla qa 0 0 vddl vddl qai sky130_fd_sc_hd__inv_1
 Xlk qk 0 0 vddl vddl qki sky130_fd_sc_hd__inv_1
 
+.csparam cc_vdd={vdd}
+
 * The default tolerance moves the trip point by millivolts, 1e-4 by tens of microvolts.
 .option reltol=1e-4
 
 .control
-save v(ck) v(ph2) v(qa) v(qba) v(qk) v(qbk) v(spk) v(snk) v(r7p) v(r7n) v(r4p) v(r4n) v(vdd_s)
+save v(ck) v(qa) v(qba) v(qk) v(qbk) v(spk) v(snk) v(r7p) v(r7n) v(r4p) v(r4n) v(vdd_s) v(ckg) v(ph2)
 set lar = -0.032
 set har = 0.032
 set laf = -0.032
@@ -132,8 +141,6 @@ set kicks = 0
 set kickt = 0
 set tdec = 0
 set tdec10 = 0
-set marg = 0
-set marg10 = 0
 foreach d 0 10e-6 -10e-6 1e-3 -1e-3
   let var = $trar + $d
   let vaf = $traf - $d
@@ -237,15 +244,6 @@ foreach d 0 10e-6 -10e-6 1e-3 -1e-3
     let td[3] = t4 - tc4
     let tdx = vecmax(td)*1e9
     set tdec = "$&tdx"
-    meas tran tp2 when v(ph2)=half rise=2
-    meas tran tp4 when v(ph2)=half rise=4
-    let tg = vector(4)
-    let tg[0] = tp2 - t1
-    let tg[1] = tp2 - t2
-    let tg[2] = tp4 - t3
-    let tg[3] = tp4 - t4
-    let tmx = vecmin(tg)*1e9
-    set marg = "$&tmx"
   end
   if abs($d - 10e-6) < 1e-9
     meas tran tc2 when v(ck)=half rise=2
@@ -261,15 +259,6 @@ foreach d 0 10e-6 -10e-6 1e-3 -1e-3
     let td[3] = t4 - tc4
     let tdx = vecmax(td)*1e9
     set tdec10 = "$&tdx"
-    meas tran tp2 when v(ph2)=half rise=2
-    meas tran tp4 when v(ph2)=half rise=4
-    let tg = vector(4)
-    let tg[0] = tp2 - t1
-    let tg[1] = tp2 - t2
-    let tg[2] = tp4 - t3
-    let tg[3] = tp4 - t4
-    let tmx = vecmin(tg)*1e9
-    set marg10 = "$&tmx"
   end
   set undecided = "$&und"
   set wrong = "$&nwr"
@@ -280,15 +269,29 @@ foreach d 0 10e-6 -10e-6 1e-3 -1e-3
 end
 let kick_sum_mv = $kicks*1e3
 let kick_tap_mv = $kickt*1e3
+
 echo "undecided = $undecided"
 echo "wrong = $wrong"
 echo "edges_between = $edges"
 echo "decision_ns = $tdec"
 echo "decision_10uv_ns = $tdec10"
-echo "ph2_margin_ns = $marg"
-echo "ph2_margin_10uv_ns = $marg10"
 echo "kick_sum_mv = $&kick_sum_mv"
 echo "kick_tap_mv = $&kick_tap_mv"
+
+* margin to PH2: the clock generator's delay from its strobe's rise to PH2's rise, less the
+* decision times above (strobe to Q and QB past half VDD), with the clock running
+option reltol=1e-4
+alter @vclk[pulse] = [ $&cc_vdd 0 63.5n 1n 1n 61.5n 125n ]
+tran 0.05n 200n 0 0.2n
+let half = 0.5*v(vdd_s)[0]
+meas tran tgk when v(ckg)=half rise=2
+meas tran tgp when v(ph2)=half rise=2
+let ck_ph2_ns = (tgp - tgk)*1e9
+let ph2_margin_ns = ck_ph2_ns - $tdec
+let ph2_margin_10uv_ns = ck_ph2_ns - $tdec10
+echo "ck_ph2_ns = $&ck_ph2_ns"
+echo "ph2_margin_ns = $&ph2_margin_ns"
+echo "ph2_margin_10uv_ns = $&ph2_margin_10uv_ns"
 .endc
 
 .end

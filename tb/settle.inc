@@ -40,7 +40,7 @@ Rinn inns inn 50
 * with the input, so that the DAC follows a decision of the comparator strobed by the clock
 * generator (3 mV clears the comparator's own offset at every corner). A decision 10 uV from
 * the trip point, the slowest, also lands before PH2 rises at every corner (comp_check's
-* comp_ph2_margin row: 1.25 ns at ff_cold, 1.79 ns at ss_cold), so the DAC's bottom plates move
+* comp_ph2_margin row: 1.23 ns at ff_cold, 1.74 ns at tt), so the DAC's bottom plates move
 * before the top plates meet the virtual ground in either case. This deck cannot place its
 * comparator 10 uV from its trip point itself: at its tolerance the trip point moves by
 * millivolts with the time steps.
