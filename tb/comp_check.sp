@@ -17,6 +17,24 @@ Vck ck_s 0 pulse(0 {vdd} 65n 0.2n 0.2n 69.6n 125n)
 Rck ck_s ck 50
 Cck ck 0 50f
 
+* clock generator with the modulator's loads (seven comparators and wire on its strobe, the
+* switch gates on its phases), for its delay from the strobe's rise to PH2's rise. Its clock
+* stands still until the last run: switching, it made each run of the bisection eight times
+* slower at this tolerance.
+.include ip/phasmid_clkgen.spice
+Vclk clk_s 0 pulse({vdd} {vdd} 63.5n 1n 1n 61.5n 125n)
+Rclk clk_s clk 50
+Xcg vdd 0 clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db ckg phasmid_clkgen
+Cckg ckg 0 0.25p
+Cph1 ph1 0 1p
+Cph2 ph2 0 1p
+Cph1d ph1d 0 1p
+Cph2d ph2d 0 1p
+Cph1b ph1b 0 0.3p
+Cph2b ph2b 0 0.3p
+Cph1db ph1db 0 0.3p
+Cph2db ph2db 0 0.3p
+
 * ladder
 Xlad vrefp vrefn 0 r1p r1n r2p r2n r3p r3n r4p r4n r5p r5n r6p r6n r7p r7n vcmo phasmid_ladder
 
@@ -57,11 +75,13 @@ Cqk qk 0 10f
 Xla qa 0 0 vddl vddl qai sky130_fd_sc_hd__inv_1
 Xlk qk 0 0 vddl vddl qki sky130_fd_sc_hd__inv_1
 
+.csparam cc_vdd={vdd}
+
 * The default tolerance moves the trip point by millivolts, 1e-4 by tens of microvolts.
 .option reltol=1e-4
 
 .control
-save v(ck) v(qa) v(qba) v(qk) v(qbk) v(spk) v(snk) v(r7p) v(r7n) v(r4p) v(r4n) v(vdd_s)
+save v(ck) v(qa) v(qba) v(qk) v(qbk) v(spk) v(snk) v(r7p) v(r7n) v(r4p) v(r4n) v(vdd_s) v(ckg) v(ph2)
 set lar = -0.032
 set har = 0.032
 set laf = -0.032
@@ -249,6 +269,7 @@ foreach d 0 10e-6 -10e-6 1e-3 -1e-3
 end
 let kick_sum_mv = $kicks*1e3
 let kick_tap_mv = $kickt*1e3
+
 echo "undecided = $undecided"
 echo "wrong = $wrong"
 echo "edges_between = $edges"
@@ -256,6 +277,21 @@ echo "decision_ns = $tdec"
 echo "decision_10uv_ns = $tdec10"
 echo "kick_sum_mv = $&kick_sum_mv"
 echo "kick_tap_mv = $&kick_tap_mv"
+
+* margin to PH2: the clock generator's delay from its strobe's rise to PH2's rise, less the
+* decision times above (strobe to Q and QB past half VDD), with the clock running
+option reltol=1e-4
+alter @vclk[pulse] = [ $&cc_vdd 0 63.5n 1n 1n 61.5n 125n ]
+tran 0.05n 200n 0 0.2n
+let half = 0.5*v(vdd_s)[0]
+meas tran tgk when v(ckg)=half rise=2
+meas tran tgp when v(ph2)=half rise=2
+let ck_ph2_ns = (tgp - tgk)*1e9
+let ph2_margin_ns = ck_ph2_ns - $tdec
+let ph2_margin_10uv_ns = ck_ph2_ns - $tdec10
+echo "ck_ph2_ns = $&ck_ph2_ns"
+echo "ph2_margin_ns = $&ph2_margin_ns"
+echo "ph2_margin_10uv_ns = $&ph2_margin_10uv_ns"
 .endc
 
 .end
