@@ -92,21 +92,33 @@ The block figures at tt and the design review's tests are in `doc/review.md`.
 ## Blocks
 
 Every block is a hand-written SPICE subcircuit under `ip/`, sized from the gm/ID and delay
-tables under `sizing/tables/` that `make tables` regenerates with ngspice. The first integrator
-is also drawn: `layout/phasmid_int1.py` (gdstk) writes its GDS, which is clean in Magic's and
-KLayout's DRC, matches its schematic in LVS, and is extracted (capacitance only) for every bench
-that holds it; the whole-modulator benches take that netlist with each transistor's fingers
-merged into one instance (`scripts/merge_fingers.py`), which simulates the same (the settling
-row agrees within 0.001 ns at every corner) and took 37 % less CPU in a 64-cycle run at tt.
+tables under `sizing/tables/` that `make tables` regenerates with ngspice. Both integrators are
+also drawn: `layout/phasmid_int1.py` and `layout/phasmid_int2.py` (gdstk) write their GDS, and
+both draw their OTA and CMFB with `layout/phasmid_ota.py` for the finger count given. Each is
+clean in Magic's and KLayout's DRC, matches its schematic in LVS, and is extracted (capacitance
+only) for every bench that holds it; the whole-modulator benches take those netlists with each
+transistor's fingers merged into one instance (`scripts/merge_fingers.py`), which simulates the
+same (the settling row agreed within 0.001 ns at every corner) and took 37 % less CPU in a
+64-cycle run at tt.
+
+In the first integrator's capacitor array the DAC elements sit in rows 3, 1, 5, 0, 4, 6 and 2,
+so that the DAC's running error under a linear gradient of gamma a pitch peaks at 2 gamma in y
+and 1.71 gamma in x (`scripts/dac_gradient.py`, printed by `make layout`; row order gave
+6 gamma). Every DAC bottom-plate route has the same couplings: the spread over the fourteen
+units of each one's coupling to its own top plate and virtual ground less that to the other
+side's is held within 0.05 fF (`make coupling`). The virtual grounds are drawn as mirror images
+over the same nets, and no input pin couples to them.
 
 ![Layout of phasmid_int1](doc/img/int1_layout.png)
 
+![Layout of phasmid_int2](doc/img/int2_layout.png)
+
 | cell | contents |
 |---|---|
-| `phasmid_int1` | first integrator: bootstrapped input switches, Cs1 and a 7-unit DAC per side (cap_mim_m3_1, 190 fF units), Ci1, folded-cascode OTA, switched-capacitor CMFB |
-| `phasmid_int2` | second integrator: one-unit Cs2 and Ci2, the same OTA at a quarter of the current, and the same CMFB |
-| `phasmid_sum` | passive summing network, 1 : 2 : 1 from u, x1 and x2, reset in phase 2 |
-| `phasmid_comp` | comparator: always-on lvt preamplifier (SP against RP, SN against RN) with cascodes against kickback, StrongARM latch, set-reset output latch |
+| `phasmid_int1` | first integrator: bootstrapped input switches, Cs1 and a 7-unit DAC per side (cap_mim_m3_1, 190 fF units), Ci1, folded-cascode OTA at 32 fingers, switched-capacitor CMFB |
+| `phasmid_int2` | second integrator: one-unit Cs2 and Ci2, the same OTA at a quarter of the current (8 fingers), and the same CMFB |
+| `phasmid_sum` | passive summing network, 1 : 2 : 1 from u, x1 and x2, reset in phase 2; u sampled through bootstrapped NMOS switches, so that no input pin reaches a p+ junction |
+| `phasmid_comp` | comparator: always-on lvt preamplifier (SP against RP, SN against RN) on matched current-source tails from a local reference, with cascodes against kickback, StrongARM latch, set-reset output latch |
 | `phasmid_ladder` | res_high_po threshold ladder with MIM-decoupled taps and the 0.8 V midpoint VCMO |
 | `phasmid_clkgen` | non-overlapping phases PH1, PH2, their delayed copies and the comparator strobe from CLK |
 | `phasmid_bias` | OTA bias chain from a 10 µA input; SLOW divides the OTA currents by 8 |
@@ -143,8 +155,11 @@ output logic is synthesised, placed and routed by the kit's stock OpenROAD flow 
 `phasmid_out` takes CLK, an active-low reset `rst_n` and D0..D6, and gives `code[2:0]` and
 `overload` (`doc/datasheet.md`).
 
-Power up VDD before, or together with, the references and the input: a pin driven above the
-supply forward-biases the PMOS drains into their wells.
+The references and the input may be applied before VDD. No input pin reaches a p+ junction,
+and with VDD at 0 and each pin at 1.3 V the pins drew at most 16 µA (VREFP, through the ladder)
+and 3 nA (INP, INN) at tt, ss_hot and ff_cold; while VDD ramped, VREFP and INP peaked at 24 µA
+and 37 µA below VDD = 0.9 V (`refs_first`, `make refs-first`, on this design's schematics with
+both integrators extracted).
 
 ## What you need
 
@@ -163,30 +178,39 @@ corner in fast mode, and prints its SNDR and power:
 
     make sine
 
-The tests that CI runs are the unit tests, the layout with its DAC coupling check, and the
-whole sign-off of both configurations:
+The tests that CI runs are the unit tests, the layouts with the DAC gradient and coupling
+checks, and the whole sign-off of every configuration in `signoff/`:
 
     make check
 
-Both commands do their own set-up on a fresh machine. `make layout` writes
-`build/layout/phasmid_int1.gds`; `make extracted` extracts it with Magic (through `signoff
-extract`) and writes the same netlist with each transistor's fingers merged into one instance,
-which the whole-modulator benches simulate; `make coupling` checks the DAC routes on Magic's
-netlist; `make cost` prints the CPU minutes of each bench of the last sign-off run, `make plots`
+Both commands do their own set-up on a fresh machine, and `.ci/run` prints the whole run's wall
+time and the user and system CPU of everything it ran. `make layout` writes
+`build/layout/phasmid_int1.gds` and `phasmid_int2.gds` and prints the DAC's gradient peak;
+`make extracted` extracts both with Magic (through `signoff extract`) and writes the same
+netlists with each transistor's fingers merged into one instance, which the whole-modulator
+benches simulate; `make coupling` checks the DAC routes and the virtual grounds on Magic's
+netlist; `make cost` prints each bench's run-folder time in the last sign-off run (not its CPU
+time when runs share the machine), `make plots`
 redraws the plots from it, and `make tables` regenerates the sizing tables. `signoff sim signoff/phasmid.toml BENCH --corner CORNER` runs one
 bench at one corner while you work. Longer runs outside CI are make targets: `sine-slow-long`,
-`sine-mismatch` (the transistor sine in two fixed-seed mismatch draws: 76.9 and 73.0 dB at tt,
-`doc/review.md`), `refs-first` and `crossings`.
+`sine-mismatch` (the transistor sine in two fixed-seed mismatch draws, `doc/review.md`),
+`refs-first` and `crossings` (each block's shortest bench at the crossings of the
+specification's ranges, judged by signoff from `tb/crossings.toml`; `doc/crossings.md`).
 
 ## Sign-off
 
 `signoff run signoff/phasmid.toml` runs every bench of the configuration at the corners of the
 specification and judges each figure against the locked limits in `signoff/phasmid.limits.toml`
-and the project's own rows (the comparator check and the model against the transistor sine). `signoff run signoff/phasmid_int1.toml`
-judges the drawn first integrator alone: DRC, LVS, extraction, its settling row on the extracted
-netlist and the layout fault. The planted faults are patches under `tests/faults/`, applied
-to a copy by the faults check: one in the bias decode, one summing unit left out, one DAC route
-in the layout, and one in the output logic.
+and the project's own rows (the comparator check and the model against the transistor sine).
+`signoff run signoff/phasmid_int1.toml` judges the drawn first integrator alone (DRC, LVS,
+extraction, its settling row on the extracted netlist and the layout faults), and
+`signoff/phasmid_int2.toml` the second (DRC, LVS, extraction and its gain row).
+`signoff/phasmid_crossings.toml` holds the settling and slow-mode OTA rows, and the project's
+own 45 ns settling row, at the two crossings where blocks once missed them (ff at 125 C and
+1.62 V, with nominal and with high passives). The planted faults are patches under
+`tests/faults/`, applied to a copy by the faults check: one in the bias decode, one summing
+unit left out, three DAC routes detoured in the layout (under a TOPP strap, a TOPN strap and a
+VGP strap), and one in the output logic.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure stands in `signoff/pending`, the list of what is not met or not built yet, with its
 reason and, for a missed row, its best figure.

@@ -32,9 +32,9 @@ below the SNDR limit.
 | cell | contents |
 |---|---|
 | `phasmid_int1` | first integrator (drawn): bootstrapped input switches, Cs1 and a 7-unit DAC per side (190 fF MIM units), Ci1, folded-cascode OTA, switched-capacitor CMFB |
-| `phasmid_int2` | second integrator: the same OTA at a quarter of the current, one-unit Cs2 and Ci2 |
-| `phasmid_sum` | passive summing network, 1 : 2 : 1 from u, x1 and x2 |
-| `phasmid_comp` | comparator: lvt preamplifier with cascodes against kickback, StrongARM latch, set-reset latch |
+| `phasmid_int2` | second integrator (drawn): the same OTA at a quarter of the current, one-unit Cs2 and Ci2 |
+| `phasmid_sum` | passive summing network, 1 : 2 : 1 from u, x1 and x2, with bootstrapped NMOS input switches |
+| `phasmid_comp` | comparator: lvt preamplifier on matched current-source tails, cascodes against kickback, StrongARM latch, set-reset latch |
 | `phasmid_ladder` | res_high_po threshold ladder with decoupled taps and the 0.8 V midpoint |
 | `phasmid_clkgen` | non-overlapping phases and the comparator strobe from CLK |
 | `phasmid_bias` | OTA bias from the 10 µA input; SLOW divides the OTA currents by 8 |
@@ -74,9 +74,10 @@ differential input of VREFP - VREFN gives code 7 on average.
 
 ## Power-up
 
-Bring up VDD first, or together with the references and the input. A pin driven above a
-supply that is still low forward-biases the PMOS drains into their wells: with the references
-and input applied before VDD, the pins drew up to 4.9 mA while VDD ramped (`refs_first` at tt).
+You can apply the references and the input before VDD: no input pin reaches a p+ junction.
+With VDD at 0 and each pin at 1.3 V, VREFP drew 16 µA (the ladder's current), VREFN 13 µA and
+INP and INN 3 nA at most, and while VDD ramped to 0.4 V below them VREFP and INP peaked at 24 µA
+and 37 µA (`refs_first` at tt, ss_hot and ff_cold by `signoff sim`, both integrators extracted).
 Then start the clock and hold rst_n low for at least one clock cycle. The modulator biases
 itself: its bootstrap capacitors, switched-capacitor CMFB and bias chain settle within the
 first 32 cycles after the ramp, which the start-up rows check in both modes at every corner.

@@ -18,7 +18,7 @@ benches by `signoff sim`, or scratch decks where said.
 | DR7 | `settle_fast` at ss_hot prints `tau_ns` and `overshoot_pct` beside `settle_ns` | Row met, design target missed. On the extracted int1 at ss_hot `settle_ns` is 50.7 ns (limit 55 ns), tau 7.10 ns against the 5.5 ns target, slew 55.8 V/us against 60 V/us: the extracted virtual grounds and top plates carry 260 to 285 fF each. Listed in `signoff/pending`. |
 | DR8 | `model_fast` and `model_slow` print, in each of 8 draws at every corner, `peak_sndr_db` and `peak_sndr_no_offsets_db` (the same blocks with every trip point at its tap, at the amplitude of the peak) | Done, clean-clone run of 43a31df (model). Mean over the 8 draws with offsets as simulated and zeroed, fast mode: 75.50 and 76.07 dB at tt, 75.40 and 75.42 at ss_hot, 76.11 and 76.58 at ss_cold, 75.78 and 76.44 at ff_cold; slow mode: 75.59 and 75.34, 75.93 and 75.80, 76.18 and 76.04, 75.53 and 75.97. The offsets cost 0.0 to 0.7 dB on average; in the worst draw of each corner 2.2 to 5.0 dB (fast mode at tt 72.50 dB against 76.90 dB zeroed, slow mode at tt 72.25 against 77.21 dB), within the 2 to 5 dB that the plan sets aside. The comparators' largest offset in summing-node volts is 11.7 to 12.9 mV over the draws; g_u is 0.160 (ff_cold) to 0.176 (ss_hot). |
 | DR9 | `tests/test_meas.py::test_20mv_reads_one_percent` | Passes: 20 mV of differential error reads 1.00 %FS. |
-| DR10 | `startup_fast`, `startup_slow` ramp the references and input with VDD; `make refs-first` applies them first | Partly met. The start-up rows ramp the references and input with VDD and are met at every corner (at most 0.22 %FS). With the references and input applied first (`refs_first` at tt by `signoff sim`, this step's final circuit), the steady currents at VDD = 0 are 14 uA (VREFP), 10 uA (VREFN), 0.54 mA (INP at 1.05 V, through the summing switches' wells) and 4 uA (INN); while VDD ramps, the pins' peak currents are 2.8 mA (VREFP), 4.9 mA (VREFN), 1.9 mA (INP) and 1.3 mA (INN), above the 1 mA aim, so the README asks for VDD first. The case stands in `signoff/pending`. |
+| DR10 | `startup_fast`, `startup_slow` ramp the references and input with VDD; `make refs-first` applies them first | Met in the fourth step (R11, R12): with no input pin on a p+ junction and the peaks judged only while VDD is more than 0.4 V below the pin, `refs_first` read at most 16 uA on VREFP, 13 uA on VREFN and 3 nA on INP and INN at VDD = 0, and peaks of 24 uA (VREFP) and 37 uA (INP) while VDD ramped, at tt, ss_hot and ff_cold (`signoff sim`, the first integrator extracted, the second its schematic, before the OTA's finger change). Before that, partly met. The start-up rows ramp the references and input with VDD and are met at every corner (at most 0.22 %FS). With the references and input applied first (`refs_first` at tt by `signoff sim`, this step's final circuit), the steady currents at VDD = 0 are 14 uA (VREFP), 10 uA (VREFN), 0.54 mA (INP at 1.05 V, through the summing switches' wells) and 4 uA (INN); while VDD ramps, the pins' peak currents are 2.8 mA (VREFP), 4.9 mA (VREFN), 1.9 mA (INP) and 1.3 mA (INN), above the 1 mA aim, so the README asks for VDD first. The case stands in `signoff/pending`. |
 | C1 | `comp_offset` at the outermost tap pair (threshold 6g/7), with the midpoint pair as `offset_mid_mv` | Met. With the new comparator (SP against RP, SN against RN) the outermost pair's offset sigma over 20 draws is 3.64 mV at tt, 3.56 mV at ss_hot, 3.52 mV at ss_cold and 3.82 mV at ff_cold (`signoff sim --samples 20` at each corner), under the row's 10 mV and the plan's 5 mV. |
 | R1 | `comp_check` at every corner (own rows); the SNDR routine and `dc_fast`/`dc_slow`, which refuse a record with an output between levels at a clock rise and print `decision_margin_ns` | Met. The comparator alone meets every `comp_check` row at every corner (clean-clone run of 1fbd1d7): no undecided output, no wrong decision and no edge between decisions at 0, 10 uV and 1 mV from the trip point; decision at 1 mV 0.88 ns at tt, 1.55 ns at ss_hot, 1.42 ns at ss_cold, 0.54 ns at ff_cold (limit 2 ns); kickback at most 0.53 mV on the summing node and 1.36 mV on the taps. In the whole modulator the loosened tolerances first left latches at mid level and, once the steps were raised, set held latches the other way at the clock's rise; with `tb/strobe_steps.inc` every record of `dc_fast`, `dc_slow`, `startup_fast` and `startup_slow` at the four corners and of `sine_fast` and `sine_slow` at tt was taken and met in that run (`doc/notes.md` gives the 64-cycle runs behind the window). |
 | R2 | `settle_fast`, `settle_slow` take the switching DAC bit from a comparator strobed by the clock generator; `decision_margin_ns` in `dc_fast`, `dc_slow` | Met. On the extracted int1 `settle_fast` reads 33.3 to 50.7 ns over the corners (worst ss_hot, limit 55 ns) in `signoff run signoff/phasmid_int1.toml`. `dc_fast` at tt prints `decision_margin_ns` = 0.48 ns (D settled before PH2's rise); 40-cycle scratch runs (comparator before its nfets moved to L 0.18) gave 1.04 to 2.35 ns before PH2 for D and 0.83 to 1.99 ns for the DAC gates over the four corners. |
@@ -31,6 +31,12 @@ benches by `signoff sim`, or scratch decks where said.
 | P3 | `model_sine_sndr`, `model_sine_histogram` (own rows) at tt; `agree_fast`, `agree_slow`; the fault `sum_x1_unit` | Partly met, clean-clone run of 43a31df. The model on `sine_fast`'s stimulus (mean of eight sampling instants, blocks simulated in the run) reads 80.19 dB against the transistors' 79.64 dB, 0.55 dB apart (limit 1 dB); single model records scatter by 3.4 dB, so the row is a coarse check. The code histograms differ by 3.42 % of the record at codes 0 and 7 (limit 2 %), listed in `signoff/pending`. The DC agreement is 0.33 to 0.45 %FS in fast mode and 0.33 to 0.56 %FS in slow mode (limit 1 %FS), mostly the model's DC gain of 1.008 from its measured Cs1 (`doc/notes.md`). With one x1 summing unit left out `model_fast` read g_1/g_u = 0.999 and a peak of 57.4 dB at tt (`signoff sim` on a patched copy), and the faults check caught it on `sndr_fast`. |
 | P4 | the logic bench (`logic.failures`) | Met, clean-clone run of 43a31df: no failed check over 11,627 cycles, with the flag low at +0.9 V and -0.9 V DC and for a -1 dBFS sine of 8192 cycles, and set at +1.1 V and -1.1 V. The bench drives the logic from the ideal model; the longest runs at code 0 or 7 were 5 cycles at +0.9 V, 4 at -0.9 V and 4 for the sine, and 62 to 63 at ±1.1 V, where the flag was high for 95 of 147 cycles. |
 | P5 | `scripts/dac_coupling.py` on the extracted int1 (`make coupling`); the layout fault `dac_route_under_top` | Met. The fourteen DAC bottom-plate couplings to their own top plates spread by 0.0251 fF (limit 0.05 fF); VGP and VGN totals differ by 0.21 fF (limit 1 fF). With the fault's detour under one TOPP strap DBP3 rises from 3.84 to 4.32 fF and the check fails (0.49 fF), as the faults check of `signoff/phasmid_int1.toml` requires. `tb/dac_units.sp` measures the units in circuit on the extracted block: unit value 193.26 fF at tt, wiring spread sigma 0.0034 %. |
+| R10 | `signoff/phasmid_crossings.toml` in CI; `tb/crossings.toml` by `make crossings` | The crossings are judged by signoff. CI's configuration holds settle_fast (55 ns and the own 45 ns), ota_gain_slow and both slow-mode phase margins at ff, 125 C, 1.62 V with nominal and with high passives; `scripts/crossings.py` is gone. @CROSS@ |
+| R11 | `refs_first` at VDD = 0 with each input pin at 1.3 V | Met: INP and INN draw 2 to 3 nA at tt, ss_hot and ff_cold (0.54 mA on INP before), as the summing network samples u through bootstrapped NMOS switches. The two switches add 22 MOSFETs (564 in `phasmid_mod`, plan 550, listed in `signoff/pending`). |
+| R12 | `refs_first` | Met: peaks are taken only while VDD is more than 0.4 V below the pin (1.3 V pins: until VDD reaches 0.9 V), and the steady currents at VDD = 0 are printed (DR10). VREFN never sits 0.4 V above VDD, so only its steady current applies. |
+| R14 | `quant_cm` (the trip-point deck by `scripts/blocks_quant.py --cm-shift 0.02`, `signoff sim`); `comp_offset` and `comp_check` | Met. With the drive's common mode moved by +-20 mV (18.1 mV on the summing node) the old comparator moved D0 and D6 by 5.35 to 5.80 mV at tt, 0.30 to 0.32 of the shift; with current-source tails from a local reference every threshold moved by at most 0.47 mV (ss_cold) at the four corners, under 0.03 of the shift. Offset sigma of the outermost pair over 20 draws 3.03 mV at ss_cold and 3.04 mV at ff_cold (the middle comparator 4.77 and 4.68 mV); comp_check met at every corner, the decision at 1 mV within 1.54 ns (ss_hot), kickback at most 1.32 mV on the summing node (ff_cold, 0.53 mV before) and 1.35 mV on the taps. Runs by `signoff sim` on the schematic. @COMP@ |
+| R15 | `scripts/dac_gradient.py` on the drawn placement (`make layout`); the model with a 0.02 %/pitch vertical gradient, once | Met. The peak running error of the DAC is 2.00 gamma in y and 1.71 gamma in x a side (P and N cancel in x) with the elements in rows 3, 1, 5, 0, 4, 6, 2; the old row order gave 6.00 and 1.86 gamma. The model with ideal blocks, 289 uV of noise and each element scaled by 0.02 % a pitch of its row's offset, over four seeds (a one-off script, not committed): peak 77.43 dB (77.00 to 77.80) with no gradient, 74.55 dB (74.14 to 74.80) in row order, 77.53 dB (76.93 to 78.03) in the new order. |
+| R16 | `make coupling` (`scripts/dac_coupling.py`) on the extracted int1; the layout faults | Met for the DAC and the virtual grounds' routes; one coupling open. The spread of the fourteen units' four-term error is 0.0308 fF (limit 0.05 fF), their couplings to their own top plates alone 0.0251 fF; VGP and VGN differ by 0.053 fF in total. The detours under a TOPP, a TOPN and a VGP strap move the four-term spread to 0.40, 0.33 and 0.21 fF and are caught (the last two read 0.11 and 0.025 fF on the own top plates alone, so the old check passed the VGP one). VGP and VGN now cross the same nets (PH1 1.415 and 1.414 fF, PH2 1.113 and 1.103 fF; they crossed PH1B and PH2B by 0.117 and 0.112 fF before). INP and INN couple to neither virtual ground; Cs1's bottom plates still do by fringe (BSP to VGP 2.18 fF, to VGN 1.83 fF, from 4.71 and 4.10 fF), listed in `signoff/pending`. |
 
 ## Block figures at typical
 
