@@ -56,8 +56,8 @@ cost:
 RUN ?= the last sign-off run
 SPEC = build/signoff/phasmid/spec
 plots:
-	$(PYTHON) scripts/plot_spectrum.py $(SPEC)/sine_fast/tt/thermo.txt doc/img/spectrum_tt.png --title "sine_fast at tt, extracted int1: $(RUN)"
-	$(PYTHON) scripts/plot_dc.py $(SPEC)/dc_fast/tt/dc_means.csv doc/img/dc_tt.png --title "dc_fast at tt, extracted int1 and model: $(RUN)"
+	$(PYTHON) scripts/plot_spectrum.py $(SPEC)/sine_fast/tt/thermo.txt doc/img/spectrum_tt.png --title "sine_fast at tt, extracted integrators: $(RUN)"
+	$(PYTHON) scripts/plot_dc.py $(SPEC)/dc_fast/tt/dc_means.csv doc/img/dc_tt.png --title "dc_fast at tt, extracted integrators and model: $(RUN)"
 	$(PYTHON) scripts/plot_sweep.py $(SPEC) doc/img/sndr_sweep.png --title "model_fast and model_slow, model: $(RUN)"
 	$(PYTHON) scripts/plot_layout.py build/layout/phasmid_int1.gds doc/img/int1_layout.png --title "phasmid_int1, drawn by layout/phasmid_int1.py: $(RUN)"
 	$(PYTHON) scripts/plot_layout.py build/layout/phasmid_int2.gds doc/img/int2_layout.png --title "phasmid_int2, drawn by layout/phasmid_int2.py: $(RUN)"

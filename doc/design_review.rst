@@ -186,10 +186,11 @@ changed the design; none eased a limit. The result of each test is kept in
        read -0.071 ns in slow mode and 0.0016 ns in fast mode at ss_hot, while the settling
        benches stepped their comparator by 3 mV, which decides faster than the 10 uV case.
      - Medium
-     - The settling benches switch the DAC from a comparator at its corner's slowest decision;
-       the PH2 margin of the slowest decision is printed and, while negative, listed as open.
-     - ``settle_fast`` and ``settle_slow`` at every corner; ``comp_check`` and ``dc_fast``,
-       ``dc_slow`` print the margin.
+     - The code lands before PH2 at every corner: the comparator's own row ``comp_ph2_margin``
+       holds PH2's rise after a 10 uV decision, so the settling benches' 3 mV decision, which
+       also lands before PH2, stands for the slowest one.
+     - ``comp_check`` at every corner; ``decision_margin_ns`` in ``dc_fast`` and ``dc_slow``;
+       ``settle_fast`` and ``settle_slow`` at every corner.
    * - R8
      - The first integrator settled with 8 % margin at ss_hot (50.7 ns, tau 7.10 ns against the
        plan's 5.5 ns) and missed at the crossing ff, 125 C, 1.62 V with high passives
@@ -230,7 +231,8 @@ changed the design; none eased a limit. The result of each test is kept in
        unequal currents and a common-mode shift of the summing node moved D0 and D6 by 0.35 to
        0.45 of the shift, in opposite senses.
      - Medium
-     - Tails from a local reference inside the comparator, which do not follow the tap.
+     - Matched current-source tails from a local reference inside the comparator, which do
+       not follow the tap.
      - The trip-point deck with the common mode moved by +-20 mV; ``comp_offset`` and
        ``comp_check`` at every corner.
    * - R15

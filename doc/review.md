@@ -31,34 +31,38 @@ benches by `signoff sim`, or scratch decks where said.
 | P3 | `model_sine_sndr`, `model_sine_histogram` (own rows) at tt; `agree_fast`, `agree_slow`; the fault `sum_x1_unit` | Partly met, clean-clone run of 43a31df. The model on `sine_fast`'s stimulus (mean of eight sampling instants, blocks simulated in the run) reads 80.19 dB against the transistors' 79.64 dB, 0.55 dB apart (limit 1 dB); single model records scatter by 3.4 dB, so the row is a coarse check. The code histograms differ by 3.42 % of the record at codes 0 and 7 (limit 2 %), listed in `signoff/pending`. The DC agreement is 0.33 to 0.45 %FS in fast mode and 0.33 to 0.56 %FS in slow mode (limit 1 %FS), mostly the model's DC gain of 1.008 from its measured Cs1 (`doc/notes.md`). With one x1 summing unit left out `model_fast` read g_1/g_u = 0.999 and a peak of 57.4 dB at tt (`signoff sim` on a patched copy), and the faults check caught it on `sndr_fast`. |
 | P4 | the logic bench (`logic.failures`) | Met, clean-clone run of 43a31df: no failed check over 11,627 cycles, with the flag low at +0.9 V and -0.9 V DC and for a -1 dBFS sine of 8192 cycles, and set at +1.1 V and -1.1 V. The bench drives the logic from the ideal model; the longest runs at code 0 or 7 were 5 cycles at +0.9 V, 4 at -0.9 V and 4 for the sine, and 62 to 63 at ±1.1 V, where the flag was high for 95 of 147 cycles. |
 | P5 | `scripts/dac_coupling.py` on the extracted int1 (`make coupling`); the layout fault `dac_route_under_top` | Met. The fourteen DAC bottom-plate couplings to their own top plates spread by 0.0251 fF (limit 0.05 fF); VGP and VGN totals differ by 0.21 fF (limit 1 fF). With the fault's detour under one TOPP strap DBP3 rises from 3.84 to 4.32 fF and the check fails (0.49 fF), as the faults check of `signoff/phasmid_int1.toml` requires. `tb/dac_units.sp` measures the units in circuit on the extracted block: unit value 193.26 fF at tt, wiring spread sigma 0.0034 %. |
-| R10 | `signoff/phasmid_crossings.toml` in CI; `tb/crossings.toml` by `make crossings` | The crossings are judged by signoff. CI's configuration holds settle_fast (55 ns and the own 45 ns), ota_gain_slow and both slow-mode phase margins at ff, 125 C, 1.62 V with nominal and with high passives; `scripts/crossings.py` is gone. @CROSS@ |
+| R7 | `comp_check`'s own row `comp_ph2_margin`; `decision_margin_ns` in `dc_fast`, `dc_slow`; `settle_fast`, `settle_slow` | Met. The settling decks cannot place their comparator 10 uV from its trip point, since at their tolerance the trip point moves by millivolts with the time steps; `comp_check` instead runs the clock generator with the modulator's loads in its last run and prints PH2's rise less the strobe-to-output time of a 10 uV decision: 1.74, 2.68, 1.85 and 1.23 ns at tt, ss_hot, ss_cold and ff_cold, so the slowest decision reaches the DAC before PH2 and the settling benches' 3 mV step stands for it. In the whole modulator `decision_margin_ns` is 1.11, 0.90, 0.83 and 0.60 ns in fast mode and 1.18, 1.18, 0.67 and 0.59 ns in slow mode (clean-clone run of 1ad2081; -0.071 ns in slow mode at ss_hot before). Why the earlier run read a negative margin was not found. |
+| R8 | `settle_fast` at every corner; `phasmid_crossings.toml` at the crossings | Met. int1's OTA at 32 fingers (0.51 mA in fast mode): on the extracted block `settle_ns` 27.3, 32.6, 25.6 and 21.3 ns at tt, ss_hot, ss_cold and ff_cold, tau 3.72 to 4.71 ns (4.71 at ss_hot against the plan's 5.5 ns), slew 108.6 V/us at tt; 37.1 ns at ff, 125 C, 1.62 V with high passives, against the own row's 45 ns, the decision inside it (R7). Before the layout followed, the schematic read 27.9 ns at ss_hot and the extracted 17-finger block 50.7 ns, 9.9 ns of it wiring. Power rose to 1.374 mW in fast mode and 0.239 mW in slow mode (the slow-mode stretch of 0.18 mW is missed, listed in `signoff/pending`). |
+| R9 | `ota_slow` in `phasmid_crossings.toml` | Met: 51.3 dB at ff, 125 C, 1.62 V with nominal and high passives (47.35 dB before), with int2's OTA at 8 fingers; at 4 its input pair sat 79 mV from its fold node, out of saturation, and at 6 it read 49.9 dB (schematic). |
+| R10 | `signoff/phasmid_crossings.toml` in CI; `tb/crossings.toml` by `make crossings` | The crossings are judged by signoff. CI's configuration holds settle_fast (55 ns and the own 45 ns), ota_gain_slow and both slow-mode phase margins at ff, 125 C, 1.62 V with nominal and with high passives; `scripts/crossings.py` is gone. In the clean-clone run of 1ad2081 the crossings configuration passed: settle_fast 33.5 and 37.1 ns at nominal and high passives (57.18 ns before at high passives), ota_gain_slow 51.3 dB (47.35 dB before), phase margins at least 82.2 and 84.2 deg. `make crossings` (`signoff run tb/crossings.toml`) was run once after it; its table is `doc/crossings.md`. |
 | R11 | `refs_first` at VDD = 0 with each input pin at 1.3 V | Met: INP and INN draw 2 to 3 nA at tt, ss_hot and ff_cold (0.54 mA on INP before), as the summing network samples u through bootstrapped NMOS switches. The two switches add 22 MOSFETs (564 in `phasmid_mod`, plan 550, listed in `signoff/pending`). |
 | R12 | `refs_first` | Met: peaks are taken only while VDD is more than 0.4 V below the pin (1.3 V pins: until VDD reaches 0.9 V), and the steady currents at VDD = 0 are printed (DR10). VREFN never sits 0.4 V above VDD, so only its steady current applies. |
-| R14 | `quant_cm` (the trip-point deck by `scripts/blocks_quant.py --cm-shift 0.02`, `signoff sim`); `comp_offset` and `comp_check` | Met. With the drive's common mode moved by +-20 mV (18.1 mV on the summing node) the old comparator moved D0 and D6 by 5.35 to 5.80 mV at tt, 0.30 to 0.32 of the shift; with current-source tails from a local reference every threshold moved by at most 0.47 mV (ss_cold) at the four corners, under 0.03 of the shift. Offset sigma of the outermost pair over 20 draws 3.03 mV at ss_cold and 3.04 mV at ff_cold (the middle comparator 4.77 and 4.68 mV); comp_check met at every corner, the decision at 1 mV within 1.54 ns (ss_hot), kickback at most 1.32 mV on the summing node (ff_cold, 0.53 mV before) and 1.35 mV on the taps. Runs by `signoff sim` on the schematic. @COMP@ |
+| R14 | `quant_cm` (the trip-point deck by `scripts/blocks_quant.py --cm-shift 0.02`, `signoff sim`); `comp_offset` and `comp_check` | Met. With the drive's common mode moved by +-20 mV (18.1 mV on the summing node) the old comparator moved D0 and D6 by 5.35 to 5.80 mV at tt, 0.30 to 0.32 of the shift; with current-source tails from a local reference every threshold moved by at most 0.47 mV (ss_cold) at the four corners, under 0.03 of the shift. Offset sigma of the outermost pair over 20 draws 3.03 mV at ss_cold and 3.04 mV at ff_cold (the middle comparator 4.77 and 4.68 mV); comp_check met at every corner, the decision at 1 mV within 1.54 ns (ss_hot), kickback at most 1.32 mV on the summing node (ff_cold, 0.53 mV before) and 1.35 mV on the taps. Runs by `signoff sim` on the schematic. The clean-clone run of 1ad2081 gave offset sigmas of 3.03 to 3.24 mV (worst ss_hot) and met every comparator row at every corner. |
 | R15 | `scripts/dac_gradient.py` on the drawn placement (`make layout`); the model with a 0.02 %/pitch vertical gradient, once | Met. The peak running error of the DAC is 2.00 gamma in y and 1.71 gamma in x a side (P and N cancel in x) with the elements in rows 3, 1, 5, 0, 4, 6, 2; the old row order gave 6.00 and 1.86 gamma. The model with ideal blocks, 289 uV of noise and each element scaled by 0.02 % a pitch of its row's offset, over four seeds (a one-off script, not committed): peak 77.43 dB (77.00 to 77.80) with no gradient, 74.55 dB (74.14 to 74.80) in row order, 77.53 dB (76.93 to 78.03) in the new order. |
 | R16 | `make coupling` (`scripts/dac_coupling.py`) on the extracted int1; the layout faults | Met for the DAC and the virtual grounds' routes; one coupling open. The spread of the fourteen units' four-term error is 0.0308 fF (limit 0.05 fF), their couplings to their own top plates alone 0.0251 fF; VGP and VGN differ by 0.053 fF in total. The detours under a TOPP, a TOPN and a VGP strap move the four-term spread to 0.40, 0.33 and 0.21 fF and are caught (the last two read 0.11 and 0.025 fF on the own top plates alone, so the old check passed the VGP one). VGP and VGN now cross the same nets (PH1 1.415 and 1.414 fF, PH2 1.113 and 1.103 fF; they crossed PH1B and PH2B by 0.117 and 0.112 fF before). INP and INN couple to neither virtual ground; Cs1's bottom plates still do by fringe (BSP to VGP 2.18 fF, to VGN 1.83 fF, from 4.71 and 4.10 fF), listed in `signoff/pending`. |
+| R21 | `.ci/run` prints the whole run's wall time and the user and system CPU of everything it ran | Done. Clean-clone run of 1ad2081: 25.9 minutes on 8 cores and 136.6 CPU-minutes (134.7 user, 1.9 system), within the plan's 40 and 200; `make cost` summed 135.3 run-folder minutes for the same run, `dc_fast` and `dc_slow` 67.6 of them. |
 
 ## Block figures at typical
 
-Figures at tt in fast mode unless marked, from the runs named, with the first integrator
-extracted; the plan's budgets are in the right-hand column.
+Figures at tt in fast mode unless marked, from the clean-clone run of 1ad2081 unless marked,
+with both integrators extracted; the plan's budgets are in the right-hand column.
 
 | figure | result | plan | run |
 |---|---|---|---|
-| OTA DC gain | 59.8 dB (slow mode 60.7 dB) | at least 56 dB | `ota_fast`, `ota_slow` |
-| differential phase margin | 80.6 deg (slow 82.1 deg) | at least 70 deg | `ota_fast`, `ota_slow` |
-| common-mode phase margin | 84.1 deg (slow 83.6 deg) | at least 70 deg | `ota_fast`, `ota_slow` |
-| settling to 0.1 % of 0.55 V, extracted int1 | 42.2 ns | 38 ns | `settle_fast` |
-| tau, slew, extracted int1 | 5.72 ns, 68 V/us | at most 5.5 ns, at least 60 V/us | `settle_fast` |
-| comparator offset sigma, outermost pair | 3.64 mV (20 draws) | at most 5 mV | `comp_offset` |
-| comparator decision at 1 mV | 0.88 ns (1.55 ns at ss_hot) | 2 ns at ss_cold | `comp_check` |
-| sampler THD, extracted int1, 80 samples | -128.8 dBc (worst -125.8 dBc at ss_hot, clean-clone run of 1fbd1d7) | at most -80 dBc | `sampler` |
-| power, fast | 0.779 mW | 1.15 mW | `sine_fast` |
-| power, slow | 0.150 mW | 0.18 mW | `sine_slow` |
-| MOSFETs in phasmid_mod | 523 | at most 550 | counted from `ip/` |
-| summing gains g_u, g_1/g_u, g_2/g_u (model's quantizer deck) | 0.169, 2.00, 1.00 | about 0.19, 2, 1 | `model_fast`, clean-clone run of 43a31df |
-| sampled noise referred to the input, an estimate from `.noise` | 288 to 290 uV rms a sample (fast), 280 to 283 uV (slow) | | `model_fast`, `model_slow`, same run |
-| output logic on sky130hd: setup and hold slack, 8 MHz, 5 % derate | 52.17 ns, 0.25 ns; no routing violation | at least 0 | `flow`, same run |
+| OTA DC gain | 59.3 dB (slow mode 60.5 dB) | at least 56 dB | `ota_fast`, `ota_slow` |
+| differential phase margin | 81.2 deg (slow 82.0 deg) | at least 70 deg | `ota_fast`, `ota_slow` |
+| common-mode phase margin | 86.3 deg (slow 86.4 deg) | at least 70 deg | `ota_fast`, `ota_slow` |
+| settling to 0.1 % of 0.55 V, extracted int1 | 27.3 ns | 38 ns | `settle_fast` |
+| tau, slew, extracted int1 | 3.72 ns, 108.6 V/us | at most 5.5 ns, at least 60 V/us | `settle_fast` |
+| comparator offset sigma, outermost pair | 3.08 mV (20 draws) | at most 5 mV | `comp_offset` |
+| comparator decision at 1 mV | 0.97 ns (1.54 ns at ss_hot) | 2 ns at ss_cold | `comp_check` |
+| sampler THD, extracted int1, 80 samples | -130.6 dBc (worst -97.2 dBc at ff_cold; -125.8 dBc at worst in the run of 1fbd1d7, the cause of the change not found) | at most -80 dBc | `sampler` |
+| power, fast | 1.374 mW | 1.15 mW | `sine_fast` |
+| power, slow | 0.239 mW | 0.18 mW | `sine_slow` |
+| MOSFETs in phasmid_mod | 564 (listed in `signoff/pending`) | at most 550 | counted from `ip/` |
+| summing gains g_u, g_1/g_u, g_2/g_u (model's quantizer deck) | 0.171, 2.00, 1.00 | about 0.19, 2, 1 | `model_fast` |
+| sampled noise referred to the input, an estimate from `.noise` | 293 to 295 uV rms a sample (fast), 274 to 277 uV (slow) | | `model_fast`, `model_slow` |
+| output logic on sky130hd: setup and hold slack, 8 MHz, 5 % derate | 52.17 ns, 0.25 ns; no routing violation | at least 0 | `flow` |
 
 ## Mismatch runs
 
