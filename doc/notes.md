@@ -364,3 +364,34 @@ height of the bootstrap row beside it, whose VDD track then crossed the cascode 
 tracks (VDD shorted to PH2 in LVS); the bootstrap row now takes VDD from the rail of the PMOS
 switch row below it. int1 grew from 62,959 to 66,741 um2 and its wiring from 3,714 to 4,212 fF;
 int2's plan holds its OTA up to 10 fingers and the script refuses a taller one.
+
+## First integrator settled with 8 % margin
+At ss_hot the extracted int1 settled in 50.7 ns (tau 7.10 ns) and at ff, 125 C, 1.62 V with high
+passives in 57.18 ns, against 55 ns. Its schematic read 40.8 and 45.2 ns there: the extraction
+added 9.9 and 12.0 ns, from about 0.2 pF of wiring on each output (FBP to FBN 59 fF, FB to the
+Cs1 bottom plates 72 fF, FB to VSS 31 fF). int1's OTA now runs at 32 fingers (0.51 mA in fast
+mode) with the same input pair, and the extracted block settles in 32.6 ns at ss_hot and 37.1 ns
+at that crossing. A wider input pair settled int1 faster at the same current, but took int2's
+pair, the same cell at a quarter of the current, into triode at ff, 125 C, 1.62 V in slow mode,
+so the pair stays at 150 um.
+
+## Second integrator's gain at ff, 125 C, 1.62 V in slow mode
+At 4 fingers int2's input pair sat with its tail at 0.291 V and its gate at 0.3 V, 79 mV from the
+fold node, below 4kT/q across the device, and the gain fell to 47.4 dB in slow mode; at 6 fingers
+it read 49.9 dB. At 8 fingers it reads 51.3 dB.
+
+## Comparator thresholds followed the summing node's common mode
+Each input pair had its own 260 kOhm resistor tail, so a pair's current followed its own inputs:
+1.4 and 0.9 uA at the outer taps, and a common-mode shift of the summing node moved D0 and D6 by
+0.30 to 0.32 of the shift, in opposite senses. The tails are now matched long NMOS current
+sources from a local reference (a res_high_po from VDD into a diode, so that they follow VDD and
+the resistor corner as the loads do), and the thresholds move by at most 0.47 mV for an 18 mV
+shift. At 0.84 uA a pair at ss_hot the whole modulator's set-reset latches lost their state as
+the strobe fell, twice in 450 cycles of dc_fast and dc_slow; at 1.0 uA, as the resistor tails
+gave there, none did in 450 fast and 310 slow cycles. The mechanism was not found; it may be
+numerical (truncation tolerance 50 and bypass).
+
+## comp_check with the clock generator cost eight times more
+Strobing the comparator from the clock generator in every bisection run, to read the PH2 margin
+of a 10 uV decision, took 120 to 150 s a corner against 15 to 18 s. The clock generator now runs
+only in the last run, which measures its strobe-to-PH2 delay with the modulator's loads.
