@@ -157,10 +157,10 @@ output logic is synthesised, placed and routed by the kit's stock OpenROAD flow 
 `overload` (`doc/datasheet.md`).
 
 The references and the input may be applied before VDD. No input pin reaches a p+ junction,
-and with VDD at 0 and each pin at 1.3 V the pins drew at most 16 µA (VREFP, through the ladder)
-and 3 nA (INP, INN) at tt, ss_hot and ff_cold; while VDD ramped, VREFP and INP peaked at 24 µA
-and 37 µA below VDD = 0.9 V (`refs_first`, `make refs-first`, on this design's schematics with
-both integrators extracted).
+and with VDD at 0 and each pin at 1.3 V the pins drew at most 17 µA (VREFP, through the ladder),
+13 µA (VREFN) and 3 nA (INP, INN) at tt, ss_hot and ff_cold; while VDD ramped, VREFP and INP
+peaked at 23 µA and 40 µA below VDD = 0.9 V (`refs_first` by `signoff sim` on the circuits of
+1ad2081, both integrators extracted).
 
 ## What you need
 

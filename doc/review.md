@@ -18,7 +18,7 @@ benches by `signoff sim`, or scratch decks where said.
 | DR7 | `settle_fast` at ss_hot prints `tau_ns` and `overshoot_pct` beside `settle_ns` | Row met, design target missed. On the extracted int1 at ss_hot `settle_ns` is 50.7 ns (limit 55 ns), tau 7.10 ns against the 5.5 ns target, slew 55.8 V/us against 60 V/us: the extracted virtual grounds and top plates carry 260 to 285 fF each. Listed in `signoff/pending`. |
 | DR8 | `model_fast` and `model_slow` print, in each of 8 draws at every corner, `peak_sndr_db` and `peak_sndr_no_offsets_db` (the same blocks with every trip point at its tap, at the amplitude of the peak) | Done, clean-clone run of 43a31df (model). Mean over the 8 draws with offsets as simulated and zeroed, fast mode: 75.50 and 76.07 dB at tt, 75.40 and 75.42 at ss_hot, 76.11 and 76.58 at ss_cold, 75.78 and 76.44 at ff_cold; slow mode: 75.59 and 75.34, 75.93 and 75.80, 76.18 and 76.04, 75.53 and 75.97. The offsets cost 0.0 to 0.7 dB on average; in the worst draw of each corner 2.2 to 5.0 dB (fast mode at tt 72.50 dB against 76.90 dB zeroed, slow mode at tt 72.25 against 77.21 dB), within the 2 to 5 dB that the plan sets aside. The comparators' largest offset in summing-node volts is 11.7 to 12.9 mV over the draws; g_u is 0.160 (ff_cold) to 0.176 (ss_hot). |
 | DR9 | `tests/test_meas.py::test_20mv_reads_one_percent` | Passes: 20 mV of differential error reads 1.00 %FS. |
-| DR10 | `startup_fast`, `startup_slow` ramp the references and input with VDD; `make refs-first` applies them first | Met in the fourth step (R11, R12): with no input pin on a p+ junction and the peaks judged only while VDD is more than 0.4 V below the pin, `refs_first` read at most 16 uA on VREFP, 13 uA on VREFN and 3 nA on INP and INN at VDD = 0, and peaks of 24 uA (VREFP) and 37 uA (INP) while VDD ramped, at tt, ss_hot and ff_cold (`signoff sim`, the first integrator extracted, the second its schematic, before the OTA's finger change). Before that, partly met. The start-up rows ramp the references and input with VDD and are met at every corner (at most 0.22 %FS). With the references and input applied first (`refs_first` at tt by `signoff sim`, this step's final circuit), the steady currents at VDD = 0 are 14 uA (VREFP), 10 uA (VREFN), 0.54 mA (INP at 1.05 V, through the summing switches' wells) and 4 uA (INN); while VDD ramps, the pins' peak currents are 2.8 mA (VREFP), 4.9 mA (VREFN), 1.9 mA (INP) and 1.3 mA (INN), above the 1 mA aim, so the README asks for VDD first. The case stands in `signoff/pending`. |
+| DR10 | `startup_fast`, `startup_slow` ramp the references and input with VDD; `make refs-first` applies them first | Met in the fourth step (R11, R12): with no input pin on a p+ junction and the peaks judged only while VDD is more than 0.4 V below the pin, `refs_first` read at most 17 uA on VREFP, 13 uA on VREFN and 3 nA on INP and INN at VDD = 0, and peaks of 23 uA (VREFP) and 40 uA (INP) while VDD ramped, at tt, ss_hot and ff_cold (`signoff sim` on the circuits of 1ad2081, both integrators extracted). Before that, partly met. The start-up rows ramp the references and input with VDD and are met at every corner (at most 0.22 %FS). With the references and input applied first (`refs_first` at tt by `signoff sim`, this step's final circuit), the steady currents at VDD = 0 are 14 uA (VREFP), 10 uA (VREFN), 0.54 mA (INP at 1.05 V, through the summing switches' wells) and 4 uA (INN); while VDD ramps, the pins' peak currents are 2.8 mA (VREFP), 4.9 mA (VREFN), 1.9 mA (INP) and 1.3 mA (INN), above the 1 mA aim, so the README asks for VDD first. The case stands in `signoff/pending`. |
 | C1 | `comp_offset` at the outermost tap pair (threshold 6g/7), with the midpoint pair as `offset_mid_mv` | Met. With the new comparator (SP against RP, SN against RN) the outermost pair's offset sigma over 20 draws is 3.64 mV at tt, 3.56 mV at ss_hot, 3.52 mV at ss_cold and 3.82 mV at ff_cold (`signoff sim --samples 20` at each corner), under the row's 10 mV and the plan's 5 mV. |
 | R1 | `comp_check` at every corner (own rows); the SNDR routine and `dc_fast`/`dc_slow`, which refuse a record with an output between levels at a clock rise and print `decision_margin_ns` | Met. The comparator alone meets every `comp_check` row at every corner (clean-clone run of 1fbd1d7): no undecided output, no wrong decision and no edge between decisions at 0, 10 uV and 1 mV from the trip point; decision at 1 mV 0.88 ns at tt, 1.55 ns at ss_hot, 1.42 ns at ss_cold, 0.54 ns at ff_cold (limit 2 ns); kickback at most 0.53 mV on the summing node and 1.36 mV on the taps. In the whole modulator the loosened tolerances first left latches at mid level and, once the steps were raised, set held latches the other way at the clock's rise; with `tb/strobe_steps.inc` every record of `dc_fast`, `dc_slow`, `startup_fast` and `startup_slow` at the four corners and of `sine_fast` and `sine_slow` at tt was taken and met in that run (`doc/notes.md` gives the 64-cycle runs behind the window). |
 | R2 | `settle_fast`, `settle_slow` take the switching DAC bit from a comparator strobed by the clock generator; `decision_margin_ns` in `dc_fast`, `dc_slow` | Met. On the extracted int1 `settle_fast` reads 33.3 to 50.7 ns over the corners (worst ss_hot, limit 55 ns) in `signoff run signoff/phasmid_int1.toml`. `dc_fast` at tt prints `decision_margin_ns` = 0.48 ns (D settled before PH2's rise); 40-cycle scratch runs (comparator before its nfets moved to L 0.18) gave 1.04 to 2.35 ns before PH2 for D and 0.83 to 1.99 ns for the DAC gates over the four corners. |
@@ -35,7 +35,7 @@ benches by `signoff sim`, or scratch decks where said.
 | R8 | `settle_fast` at every corner; `phasmid_crossings.toml` at the crossings | Met. int1's OTA at 32 fingers (0.51 mA in fast mode): on the extracted block `settle_ns` 27.3, 32.6, 25.6 and 21.3 ns at tt, ss_hot, ss_cold and ff_cold, tau 3.72 to 4.71 ns (4.71 at ss_hot against the plan's 5.5 ns), slew 108.6 V/us at tt; 37.1 ns at ff, 125 C, 1.62 V with high passives, against the own row's 45 ns, the decision inside it (R7). Before the layout followed, the schematic read 27.9 ns at ss_hot and the extracted 17-finger block 50.7 ns, 9.9 ns of it wiring. Power rose to 1.374 mW in fast mode and 0.239 mW in slow mode (the slow-mode stretch of 0.18 mW is missed, listed in `signoff/pending`). |
 | R9 | `ota_slow` in `phasmid_crossings.toml` | Met: 51.3 dB at ff, 125 C, 1.62 V with nominal and high passives (47.35 dB before), with int2's OTA at 8 fingers; at 4 its input pair sat 79 mV from its fold node, out of saturation, and at 6 it read 49.9 dB (schematic). |
 | R10 | `signoff/phasmid_crossings.toml` in CI; `tb/crossings.toml` by `make crossings` | The crossings are judged by signoff. CI's configuration holds settle_fast (55 ns and the own 45 ns), ota_gain_slow and both slow-mode phase margins at ff, 125 C, 1.62 V with nominal and with high passives; `scripts/crossings.py` is gone. In the clean-clone run of 1ad2081 the crossings configuration passed: settle_fast 33.5 and 37.1 ns at nominal and high passives (57.18 ns before at high passives), ota_gain_slow 51.3 dB (47.35 dB before), phase margins at least 82.2 and 84.2 deg. `make crossings` (`signoff run tb/crossings.toml`) was run once after it; its table is `doc/crossings.md`. |
-| R11 | `refs_first` at VDD = 0 with each input pin at 1.3 V | Met: INP and INN draw 2 to 3 nA at tt, ss_hot and ff_cold (0.54 mA on INP before), as the summing network samples u through bootstrapped NMOS switches. The two switches add 22 MOSFETs (564 in `phasmid_mod`, plan 550, listed in `signoff/pending`). |
+| R11 | `refs_first` at VDD = 0 with each input pin at 1.3 V | Met: INP and INN draw 2 to 3 nA at tt, ss_hot and ff_cold (0.54 mA on INP before; the same runs as DR10), as the summing network samples u through bootstrapped NMOS switches. The two switches add 22 MOSFETs (564 in `phasmid_mod`, plan 550, listed in `signoff/pending`). |
 | R12 | `refs_first` | Met: peaks are taken only while VDD is more than 0.4 V below the pin (1.3 V pins: until VDD reaches 0.9 V), and the steady currents at VDD = 0 are printed (DR10). VREFN never sits 0.4 V above VDD, so only its steady current applies. |
 | R14 | `quant_cm` (the trip-point deck by `scripts/blocks_quant.py --cm-shift 0.02`, `signoff sim`); `comp_offset` and `comp_check` | Met. With the drive's common mode moved by +-20 mV (18.1 mV on the summing node) the old comparator moved D0 and D6 by 5.35 to 5.80 mV at tt, 0.30 to 0.32 of the shift; with current-source tails from a local reference every threshold moved by at most 0.47 mV (ss_cold) at the four corners, under 0.03 of the shift. Offset sigma of the outermost pair over 20 draws 3.03 mV at ss_cold and 3.04 mV at ff_cold (the middle comparator 4.77 and 4.68 mV); comp_check met at every corner, the decision at 1 mV within 1.54 ns (ss_hot), kickback at most 1.32 mV on the summing node (ff_cold, 0.53 mV before) and 1.35 mV on the taps. Runs by `signoff sim` on the schematic. The clean-clone run of 1ad2081 gave offset sigmas of 3.03 to 3.24 mV (worst ss_hot) and met every comparator row at every corner. |
 | R15 | `scripts/dac_gradient.py` on the drawn placement (`make layout`); the model with a 0.02 %/pitch vertical gradient, once | Met. The peak running error of the DAC is 2.00 gamma in y and 1.71 gamma in x a side (P and N cancel in x) with the elements in rows 3, 1, 5, 0, 4, 6, 2; the old row order gave 6.00 and 1.86 gamma. The model with ideal blocks, 289 uV of noise and each element scaled by 0.02 % a pitch of its row's offset, over four seeds (a one-off script, not committed): peak 77.43 dB (77.00 to 77.80) with no gradient, 74.55 dB (74.14 to 74.80) in row order, 77.53 dB (76.93 to 78.03) in the new order. |
@@ -56,7 +56,7 @@ with both integrators extracted; the plan's budgets are in the right-hand column
 | tau, slew, extracted int1 | 3.72 ns, 108.6 V/us | at most 5.5 ns, at least 60 V/us | `settle_fast` |
 | comparator offset sigma, outermost pair | 3.08 mV (20 draws) | at most 5 mV | `comp_offset` |
 | comparator decision at 1 mV | 0.97 ns (1.54 ns at ss_hot) | 2 ns at ss_cold | `comp_check` |
-| sampler THD, extracted int1, 80 samples | -130.6 dBc (worst -97.2 dBc at ff_cold; -125.8 dBc at worst in the run of 1fbd1d7, the cause of the change not found) | at most -80 dBc | `sampler` |
+| sampler THD, extracted int1, 80 samples | -130.6 dBc (worst -97.2 dBc at ff_cold, -125.8 dBc at worst in the run of 1fbd1d7; the same deck at ff_cold with gear's default tolerances read -115.4 dBc, one run by `signoff sim`, so most of the change is the loosened tolerance's) | at most -80 dBc | `sampler` |
 | power, fast | 1.374 mW | 1.15 mW | `sine_fast` |
 | power, slow | 0.239 mW | 0.18 mW | `sine_slow` |
 | MOSFETs in phasmid_mod | 564 (listed in `signoff/pending`) | at most 550 | counted from `ip/` |
