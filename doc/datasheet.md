@@ -130,7 +130,7 @@ specification.
 | dc_slow | at most 1 %FS | 0.196 %FS (0.067 to 0.161 elsewhere) | ff_cold | extracted | `dc_slow` |
 | agree_fast: model against transistors, five DC inputs | at most 1 %FS | 0.335 %FS (0.223 at tt) | ss_hot, ss_cold, ff_cold | model, extracted | `dc_fast` |
 | agree_slow | at most 1 %FS | 0.446 %FS (0.223 to 0.335 elsewhere) | ff_cold | model, extracted | `dc_slow` |
-| logic_bench: failed checks around the model | 0 | 0 | one run | RTL and model | `logic` |
+| logic_bench: failed checks around the model | 0 | 0 in 11,627 cycles | one run | RTL and model | `logic` |
 | logic_reset: unknown outputs after reset | 0 | 0 | one run | RTL | `logic` |
 | flow_setup, flow_hold: slack at 8 MHz, 5 % derate | at least 0 ns | 52.17 ns, 0.25 ns | slow, fast Liberty | routed | `flow` |
 | flow_route: violations after detailed routing | 0 | 0 | one run | routed | `flow` |
