@@ -1,24 +1,17 @@
 """Tests of the DAC coupling check on small netlists with known answers."""
 
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+from figures import run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 
 def check(path):
-    run = subprocess.run([sys.executable, str(ROOT / "scripts" / "dac_coupling.py"), str(path)],
-                         capture_output=True, text=True, cwd=ROOT)
-    figures = {}
-    for line in run.stdout.splitlines():
-        name, _, number = line.partition(" = ")
-        if number:
-            figures[name] = float(number)
-    return run.returncode, figures, run.stdout
+    return run_script("dac_coupling.py", path)
 
 
 def test_known_spread_passes():

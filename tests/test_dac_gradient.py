@@ -1,10 +1,10 @@
 """Tests of the DAC's running error under a linear gradient, on placements with known answers."""
 
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+from figures import run_script
 
 import dac_gradient
 
@@ -13,14 +13,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def check(*args):
-    run = subprocess.run([sys.executable, str(ROOT / "scripts" / "dac_gradient.py"), *map(str, args)],
-                         capture_output=True, text=True, cwd=ROOT)
-    figures = {}
-    for line in run.stdout.splitlines():
-        name, _, number = line.partition(" = ")
-        if number:
-            figures[name] = float(number)
-    return run.returncode, figures, run.stdout
+    return run_script("dac_gradient.py", *args)
 
 
 def test_row_order_bows_six_steps():
