@@ -226,6 +226,14 @@ changed the design; none eased a limit. The result of each test is kept in
      - Peaks are judged only while VDD is more than 0.4 V below the pin; the steady
        unpowered currents are printed.
      - ``refs_first`` at tt, ss_hot and ff_cold (DR10's figures).
+   * - R13
+     - Cs1 is measured with a common-mode step and the DAC units and Ci1 differentially, so
+       coupling from the other side adds to Cs1 (0.8 % needs only 5 fF) where in operation it
+       subtracts; the model's DC gain reads 1.008 against the transistors' 1.000.
+     - Medium
+     - Step INP up and INN down, take Cs1 from half the difference of the meters and print
+       the common-mode figure beside it. Not built yet.
+     - The model's DC gain against the transistors' in ``dc_fast``.
    * - R14
      - Each comparator input pair had its own resistor tail, so at the outer taps the pairs ran
        unequal currents and a common-mode shift of the summing node moved D0 and D6 by 0.35 to

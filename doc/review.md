@@ -37,6 +37,7 @@ benches by `signoff sim`, or scratch decks where said.
 | R10 | `signoff/phasmid_crossings.toml` in CI; `tb/crossings.toml` by `make crossings` | The crossings are judged by signoff. CI's configuration holds settle_fast (55 ns and the own 45 ns), ota_gain_slow and both slow-mode phase margins at ff, 125 C, 1.62 V with nominal and with high passives; `scripts/crossings.py` is gone. In the clean-clone run of 1ad2081 the crossings configuration passed: settle_fast 33.5 and 37.1 ns at nominal and high passives (57.18 ns before at high passives), ota_gain_slow 51.3 dB (47.35 dB before), phase margins at least 82.2 and 84.2 deg. `make crossings` (`signoff run tb/crossings.toml`) was run once after it; its table is `doc/crossings.md`. |
 | R11 | `refs_first` at VDD = 0 with each input pin at 1.3 V | Met: INP and INN draw 2 to 3 nA at tt, ss_hot and ff_cold (0.54 mA on INP before; the same runs as DR10), as the summing network samples u through bootstrapped NMOS switches. The two switches add 22 MOSFETs (564 in `phasmid_mod`, plan 550, listed in `signoff/pending`). |
 | R12 | `refs_first` | Met: peaks are taken only while VDD is more than 0.4 V below the pin (1.3 V pins: until VDD reaches 0.9 V), and the steady currents at VDD = 0 are printed (DR10). VREFN never sits 0.4 V above VDD, so only its steady current applies. |
+| R13 | the model's DC gain against the transistors' in `dc_fast` | Not built yet: `tb/dac_units.inc` still steps INP and INN together; listed in `signoff/pending`. |
 | R14 | `quant_cm` (the trip-point deck by `scripts/blocks_quant.py --cm-shift 0.02`, `signoff sim`); `comp_offset` and `comp_check` | Met. With the drive's common mode moved by +-20 mV (18.1 mV on the summing node) the old comparator moved D0 and D6 by 5.35 to 5.80 mV at tt, 0.30 to 0.32 of the shift; with current-source tails from a local reference every threshold moved by at most 0.47 mV (ss_cold) at the four corners, under 0.03 of the shift. Offset sigma of the outermost pair over 20 draws 3.03 mV at ss_cold and 3.04 mV at ff_cold (the middle comparator 4.77 and 4.68 mV); comp_check met at every corner, the decision at 1 mV within 1.54 ns (ss_hot), kickback at most 1.32 mV on the summing node (ff_cold, 0.53 mV before) and 1.35 mV on the taps. Runs by `signoff sim` on the schematic. The clean-clone run of 1ad2081 gave offset sigmas of 3.03 to 3.24 mV (worst ss_hot) and met every comparator row at every corner. |
 | R15 | `scripts/dac_gradient.py` on the drawn placement (`make layout`); the model with a 0.02 %/pitch vertical gradient, once | Met. The peak running error of the DAC is 2.00 gamma in y and 1.71 gamma in x a side (P and N cancel in x) with the elements in rows 3, 1, 5, 0, 4, 6, 2; the old row order gave 6.00 and 1.86 gamma. The model with ideal blocks, 289 uV of noise and each element scaled by 0.02 % a pitch of its row's offset, over four seeds (a one-off script, not committed): peak 77.43 dB (77.00 to 77.80) with no gradient, 74.55 dB (74.14 to 74.80) in row order, 77.53 dB (76.93 to 78.03) in the new order. |
 | R16 | `make coupling` (`scripts/dac_coupling.py`) on the extracted int1; the layout faults | Met for the DAC and the virtual grounds' routes; one coupling open. The spread of the fourteen units' four-term error is 0.0308 fF (limit 0.05 fF), their couplings to their own top plates alone 0.0251 fF; VGP and VGN differ by 0.053 fF in total. The detours under a TOPP, a TOPN and a VGP strap move the four-term spread to 0.40, 0.33 and 0.21 fF and are caught (the last two read 0.11 and 0.025 fF on the own top plates alone, so the old check passed the VGP one). VGP and VGN now cross the same nets (PH1 1.415 and 1.414 fF, PH2 1.113 and 1.103 fF; they crossed PH1B and PH2B by 0.117 and 0.112 fF before). INP and INN couple to neither virtual ground; Cs1's bottom plates still do by fringe (BSP to VGP 2.18 fF, to VGN 1.83 fF, from 4.71 and 4.10 fF), listed in `signoff/pending`. |
