@@ -89,7 +89,10 @@ Lc2 sc2 cm2 1e6
 
 .nodeset v(x1p)=0.8 v(x1n)=0.8 v(x2p)=0.8 v(x2n)=0.8
 .nodeset v(g1p)=0.3 v(g1n)=0.3 v(g2p)=0.3 v(g2n)=0.3
-.csparam tstop={9.5*period+11n}
+* the stop time lies half a time step off the grid of steps that starts at the last clock
+* breakpoint (9.5 periods + 1 ns): on it (at + 11 ns), rounding left a last step of 0.1 fs, and
+* ngspice stopped with "timestep too small" at ff, 125 C, 1.62 V
+.csparam tstop={9.5*period+12.5n}
 .csparam tstep={tstep}
 .csparam tcheck={9*period}
 
