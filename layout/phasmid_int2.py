@@ -42,7 +42,7 @@ FAR = {"VSS": 103.0, "PH1": 104.0, "PH2": 105.0}
 PHB = 106.5
 ZONE = ["VSS", "VDD", "PH1", "PH2", "PH1D", "PH2D", "PH1DB", "PH2DB", "VCMI", "VCMO"]
 Y_ZONE = 0.5
-Y_UPPER_ZONE = 100.0
+Y_UPPER_ZONE = 100.5
 
 
 def both(x):

@@ -138,9 +138,10 @@ class Row:
     def skip(self, dx):
         self.x += dx
 
-    def finish(self, taps=None, x1=None, like=None, shield=None):
-        """Draws the rail, the wells and the tracks; returns {net: track y}. shield names a
-        net whose track gets a track of the rail above it, tied to the rail at both ends."""
+    def finish(self, taps=None, x1=None, like=None, clocks=None):
+        """Draws the rail, the wells and the tracks; returns {net: track y}. clocks, if given,
+        take the lowest tracks, and a track of the rail, tied to it at both ends, lies between
+        them and the other nets."""
         x1 = self.xmax + 0.1 if x1 is None else x1
         self.x1 = x1
         ptap = self.well == "p"
@@ -188,9 +189,14 @@ class Row:
             # the mirror image of a row already finished: the same tracks, P and N exchanged
             self.track = {n: like.track[swap(n)] - like.y + self.y for n in self.span}
             used = [None] * int(round((max(self.track.values(), default=ybase) - ybase) / 0.6) + 1)
-        for net, (lo, hi) in sorted(self.span.items(), key=lambda item: item[1][0]):
+        clocks = set(clocks or ())
+        shield = None
+        for net, (lo, hi) in sorted(self.span.items(), key=lambda item: (item[0] not in clocks, item[1][0])):
             if net in self.track:
                 continue
+            if clocks and net not in clocks and shield is None:
+                shield = len(used)
+                used.append([(-1e9, 1e9)])
             group = [net]
             partner = PAIR.get(net)
             if partner in self.span and partner not in self.track:
@@ -198,17 +204,18 @@ class Row:
                 if abs(plo + hi) < 0.05 and abs(phi + lo) < 0.05 and hi + 0.8 < plo:
                     group.append(partner)
             spans = [self.span[n] for n in group]
-            k = next((k for k in range(len(used)) if fits(k, spans)), len(used))
+            first = 0 if shield is None else shield + 1
+            k = next((k for k in range(first, len(used)) if fits(k, spans)), len(used))
             if k == len(used):
                 used.append([])
             used[k].extend(spans)
             for n in group:
                 self.track[n] = ybase + 0.6 * k
+        if clocks and shield is None:
+            shield = len(used)
+            used.append([])
         if shield is not None:
-            # the tracks above the shielded net's move up one, and the rail takes its place
-            ys = ybase + 0.6 * (round((self.track[shield] - ybase) / 0.6) + 1)
-            self.track = {n: ty + 0.6 * (ty > ys - 0.3) for n, ty in self.track.items()}
-            used = used + [[]]
+            ys = ybase + 0.6 * shield
             box("m2", self.x0, ys - 0.15, x1, ys + 0.15)
             for ex in (self.x0 + 0.25, x1 - 0.25):
                 box("m1", ex - 0.15, yr, ex + 0.15, ys + 0.15)
@@ -267,6 +274,7 @@ for _a, _b in [("FP", "FN"), ("OUTP", "OUTN"), ("PP", "PN"), ("VGP", "VGN"), ("R
 
 
 PAIR = dict(SWAP, PH1="PH2", PH2="PH1", PH1B="PH2B", PH2B="PH1B")
+PHASES = ("PH1", "PH2", "PH1B", "PH2B")
 
 
 def swap(net):
@@ -313,9 +321,9 @@ def row_at(x, y, rail, well, devices, gap=0.7):
 RISERS = {}
 
 
-def place(row, taps, like=None, shield=None):
+def place(row, taps, like=None, clocks=None):
     """Finishes a row and records where its tracks step up to metal-3 risers"""
-    tracks = row.finish(taps, like=like, shield=shield)
+    tracks = row.finish(taps, like=like, clocks=clocks)
     for net, xs in taps.items():
         for x in xs:
             y = row.yr if net == row.rail else tracks[net]
@@ -374,13 +382,13 @@ def shares(fingers, width, left):
     raise SystemExit(f"no row of one finger a device fits within {width} um")
 
 
-def stacked(rows, name, y, share, draw, first=1, shield=None):
+def stacked(rows, name, y, share, draw, first=1, clocks=None):
     """Draws a row for each share of the fingers, one above the other, numbered from first:
     row 1 keeps the name, the others get _2, _3 and so on. Returns the y above them."""
     for i, n in enumerate(share, first):
         key = name if i == 1 else f"{name}_{i}"
         r, taps = draw(y, n)
-        rows[key] = place(r, taps, shield=shield)
+        rows[key] = place(r, taps, clocks=clocks)
         ROW_SPANS[key] = r.span
         y += r.height + 1.5
     return y
@@ -427,10 +435,11 @@ def ota_rows(y, fingers, pair_w, pair_nf, bus, upper=None, phb=10.5, width=58.0)
     y = stacked(rows, "B4", y, share[1:], first=2, draw=lambda y, f: (
         symmetric_row(y, "VDD", "n", b4(f, switches=False)),
         {"VDD": both("VDD"), "PP": [-4.5], "PN": [4.5], "OUTP": [-3.5], "OUTN": [3.5], **gates}))
-    # the switched capacitors' top plates (RTP, RTN) float between the phases: a rail track
-    # keeps the local PH2B and PH1B off them (5 to 7 fF each, unshielded, pumped the output
-    # common mode 130 mV low at ss, 125 C, 1.62 V with low passives)
-    y = stacked(rows, "B4", y, share[:1], shield="PH2B", draw=lambda y, f: (
+    # the switched capacitors' plates (RTP, RTN, RBP, RBN) float between the phases: the phase
+    # tracks lie below a rail track, away from them. Beside them, PH2B (5 to 7 fF a plate in
+    # int1) and PH1 (2.3 to 2.6 fF in int2) pumped the output common mode down by 130 mV and
+    # 70 mV at ss, 125 C, 1.62 V with low passives.
+    y = stacked(rows, "B4", y, share[:1], clocks=PHASES, draw=lambda y, f: (
         symmetric_row(y, "VDD", "n", b4(f), ("p", 0.84, 0.15, 1, "PH2", ["PH2B", "VDD"], "r")),
         {"VDD": both("VDD"), "PP": [-4.5], "PN": [4.5], "OUTP": [-3.5, -20.0],
          "OUTN": [3.5, 20.0], "RBP": [-5.5, -30.0], "RBN": [5.5, 30.0],
@@ -457,13 +466,13 @@ def ota_rows(y, fingers, pair_w, pair_nf, bus, upper=None, phb=10.5, width=58.0)
             ("n", 1.2, 0.5, f, "VBNC", alternate("FP", "OUTP", f), "l")]
     if half_width(left) > width:
         raise SystemExit(f"the NMOS cascode row is wider than +-{width} um at {f} fingers")
-    # a rail track between the local PH1B and PH2B and the top plates, as in B4
+    # the phase tracks below a rail track, as in B4
     r = symmetric_row(y, "VSS", "p", left, ("n", 0.42, 0.15, 1, "PH2", ["PH2B", "VSS"], "r"))
     rows["B2"] = place(r, {"VSS": above("VSS"), "FP": [-1.5], "FN": [1.5], "OUTP": [-3.5],
                            "OUTN": [3.5], "RBP": [-5.5], "RBN": [5.5], "RTP": [-6.5, -26.0],
                            "RTN": [6.5, 26.0], "CMO": [-7.5, 7.5, -14.5, 14.5],
                            "VCMO": [-8.5, 8.5], "VBCM": [-9.5, 9.5], "PH1B": [-phb],
-                           "PH2B": [phb], "PH1": above("PH1"), "PH2": above("PH2")}, shield="PH2B")
+                           "PH2B": [phb], "PH1": above("PH1"), "PH2": above("PH2")}, clocks=PHASES)
     ROW_SPANS["B2"] = r.span
     y += r.height + 1.5
     # sinks on VBN and CMI, interdigitated
