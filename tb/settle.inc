@@ -89,6 +89,9 @@ Lc2 sc2 cm2 1e6
 
 .nodeset v(x1p)=0.8 v(x1n)=0.8 v(x2p)=0.8 v(x2n)=0.8
 .nodeset v(g1p)=0.3 v(g1n)=0.3 v(g2p)=0.3 v(g2n)=0.3
+* and the CMFB's control nodes: without, the operating point failed at ss, -40 C, 1.62 V with
+* both integrators extracted, and the run began with int1's outputs at 1.5 V
+.nodeset v(cm1)=0.7 v(cm2)=0.7
 * the stop time lies half a time step off the grid of steps that starts at the last clock
 * breakpoint (9.5 periods + 1 ns): on it (at + 11 ns), rounding left a last step of 0.1 fs, and
 * ngspice stopped with "timestep too small" at ff, 125 C, 1.62 V
