@@ -395,3 +395,22 @@ numerical (truncation tolerance 50 and bypass).
 Strobing the comparator from the clock generator in every bisection run, to read the PH2 margin
 of a 10 uV decision, took 120 to 150 s a corner against 15 to 18 s. The clock generator now runs
 only in the last run, which measures its strobe-to-PH2 delay with the modulator's loads.
+
+## CMFB plates pumped by their own phase wires
+At ss, 125 C, 1.62 V with low passives the extracted int1's output stayed 0.9 mV outside the
+0.1 % band to the end of PH2, where its schematic settled in 23 ns. In the CMFB's switch rows the
+tracks were ordered by where they start, which laid int1's local PH2B (5 to 7 fF a plate) and
+int2's PH1 (2.3 to 2.6 fF) beside the switched capacitors' plate tracks. Those plates float
+between the phases, so each phase edge after a switch had opened left charge that PH1 handed to
+CMO, and the outputs' common mode fell every cycle, int1's to 0.67 V and int2's to 0.66 V within
+four cycles. The low output left int1's NMOS cascode near the edge of saturation, the gain fell
+to about 190 and followed VBNC, and VBNC's recovery from the step's kick (4.7 mV, about 150 ns)
+made the tail. Removing only the twelve couplings between PH1B, PH2B and the plates from a copy
+of the extracted netlist held the common mode at 0.82 V and settled in 33 ns. The rows now lay
+PH1, PH2, PH1B and PH2B on their lowest tracks under a rail track; the couplings are 1.2 to
+1.8 fF and int1's common mode stays at 0.807 V. Settling at ss_hot went from 32.6 to 37.2 ns
+and at the worst crossing from 37.1 to 41.2 ns: the earlier figures were taken at the pumped
+common mode. The settling deck now stops half a time step off its step grid (on it, ngspice's
+last step was 0.1 fs and it stopped with 'timestep too small' at ff, 125 C, 1.62 V) and sets
+starting guesses on the CMFB control nodes, without which the operating point failed at
+ss, -40 C, 1.62 V.
