@@ -45,6 +45,11 @@ Cwx1p outp 0 0.2p
 Cwx1n outn 0 0.2p
 
 .include tb/modulator_options.inc
+* Gear's own tolerances: under the modulator's loosened ones (truncation 50, charge 1e-13,
+* bypass) single samples sat 10 to 20 mV off the sine at ff_cold, the record read -97 dBc there
+* against -122 dBc at these, and the record after PH1D's fall read as an incoherent tone at
+* ss_cold and ff_cold. They cost about 80 s of CPU a corner against 20 s.
+.option trtol=7 chgtol=1e-14 bypass=0
 
 .control
 save v(vdd) v(ph1) v(ph1d) v(xi1.topp) v(xi1.bsp) v(xi1.topn) v(xi1.bsn)
