@@ -6,9 +6,9 @@ input (common mode 0.8 V, references VREFP = 1.3 V and VREFN = 0.3 V) into a sev
 thermometer code at the clock rate, and its output logic `phasmid_out` turns the code into a
 registered 3-bit word with an overload flag. Fast mode runs an 8 MHz clock for a 125 kHz band;
 slow mode (pin SLOW high) runs a 1 MHz clock for a 15.6 kHz band at one eighth of the OTA bias.
-Both modes use an oversampling ratio of 32. It reaches a peak SNDR of at least 73.4 dB in both
-modes at every corner over eight mismatch draws (model), and 80.75 dB in one record of a
--2 dBFS sine on transistors at typical, at 1.37 mW in fast mode and 0.24 mW in slow mode. The
+Both modes use an oversampling ratio of 32. It reaches a peak SNDR of at least 72.1 dB in both
+modes at every corner over eight mismatch draws (model), and 75.6 dB in one record of a
+-2 dBFS sine on transistors at typical, at 1.38 mW in fast mode and 0.24 mW in slow mode. The
 user guide is `doc/datasheet.md`.
 
     INP/INN ──┬── bootstrapped S/H ─► Σ ─► INT1 ──x1──► INT2 ──x2──┐
@@ -28,7 +28,7 @@ the first integrator and also goes straight to the quantizer's passive summing n
 ## Results
 
 The figures are those of the whole sign-off in a clean clone (`.ci/run`, which runs `make
-check`) on commit 1ad2081. The corners are those of the specification: tt (1.8 V, 27 C), ss_hot
+check`) on commit 7fe6414. The corners are those of the specification: tt (1.8 V, 27 C), ss_hot
 (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Both integrators are their
 extracted layouts in every bench that holds them; the other blocks are schematics. "Model" is the
 real-number model (`model/phasmid_mod.sv`) with every block figure simulated in the same run at
@@ -37,48 +37,49 @@ the corner and mismatch draw; "RTL" and "routed" are the output logic. "Run" nam
 
 | row | limit | result | worst | view | run |
 |---|---|---|---|---|---|
-| sndr_fast: peak SNDR, fast mode, 8 draws at each corner (stretch 72 dB) | at least 66 dB | 73.44 dB (73.44 to 77.66 dB), stretch met | ff_cold, draw 5 | model | `model_fast` |
-| sndr_slow: peak SNDR, slow mode, 8 draws at each corner | at least 66 dB | 73.82 dB (73.82 to 77.88 dB) | tt, draw 5 | model | `model_slow` |
-| sine_tt: SNDR, fast mode, -2 dBFS sine, 1024 cycles, one record | at least 66 dB | 80.75 dB (SNR 85.5 dB, THD -81.5 dB) | tt only | extracted | `sine_fast` |
-| power_fast | at most 2 mW | 1.374 mW | tt only | extracted | `sine_fast` |
+| sndr_fast: peak SNDR, fast mode, 8 draws at each corner (stretch 72 dB) | at least 66 dB | 72.11 dB (72.11 to 78.65 dB), stretch met | ff_cold, draw 5 | model | `model_fast` |
+| sndr_slow: peak SNDR, slow mode, 8 draws at each corner | at least 66 dB | 72.17 dB (72.17 to 78.25 dB) | ff_cold, draw 5 | model | `model_slow` |
+| sine_tt: SNDR, fast mode, -2 dBFS sine, 1024 cycles, one record | at least 66 dB | 75.57 dB (SNR 76.3 dB, THD -77.9 dB) | tt only | extracted | `sine_fast` |
+| power_fast | at most 2 mW | 1.377 mW | tt only | extracted | `sine_fast` |
 | power_slow (stretch 0.18 mW) | at most 0.3 mW | 0.239 mW, stretch missed | tt only | extracted | `sine_slow` |
 | ota_gain_fast, ota_gain_slow | at least 50 dB | 57.2 dB, 59.1 dB | ss_hot | extracted | `ota_fast`, `ota_slow` |
 | int2_gain_fast | at least 50 dB | 57.1 dB | ss_hot | extracted int2 | `ota_fast` of `phasmid_int2.toml` |
 | pm_dm_fast, pm_dm_slow | at least 60 deg | 80.8 deg, 81.4 deg | ss_cold, ss_hot | extracted | `ota_fast`, `ota_slow` |
-| pm_cm_fast, pm_cm_slow | at least 60 deg | 82.7 deg, 84.6 deg | ss_cold | extracted | `ota_fast`, `ota_slow` |
-| settle_fast, settle_slow | at most 55 ns, 440 ns | 32.6 ns, 182 ns | ss_hot | extracted | `settle_fast`, `settle_slow` |
-| int1_settle_fast | at most 55 ns | 32.5 ns | ss_hot | extracted int1 | `settle_fast` of `phasmid_int1.toml` |
-| settle_fast and settle_fast_margin (own, 45 ns) at the crossings | at most 55 ns, 45 ns | 37.1 ns | ff, 125 C, 1.62 V, high passives | extracted | `settle_fast` of `phasmid_crossings.toml` |
-| ota_gain_slow at the crossings | at least 50 dB | 51.3 dB | ff, 125 C, 1.62 V | extracted | `ota_slow` of `phasmid_crossings.toml` |
+| pm_cm_fast, pm_cm_slow | at least 60 deg | 82.5 deg, 84.5 deg | ss_cold | extracted | `ota_fast`, `ota_slow` |
+| settle_fast, settle_slow | at most 55 ns, 440 ns | 37.2 ns, 182 ns | ss_hot | extracted | `settle_fast`, `settle_slow` |
+| int1_settle_fast | at most 55 ns | 37.0 ns | ss_hot | extracted int1 | `settle_fast` of `phasmid_int1.toml` |
+| settle_fast and settle_fast_margin (own, 45 ns) at three crossings | at most 55 ns, 45 ns | 41.2 ns (32.7 and 38.7 ns at the others) | ff, 125 C, 1.62 V, high passives | extracted | `settle_fast` of `phasmid_crossings.toml` |
+| ota_gain_slow at three crossings | at least 50 dB | 51.3 dB | ff, 125 C, 1.62 V | extracted | `ota_slow` of `phasmid_crossings.toml` |
 | comp_offset: sigma of 20 draws, outermost pair | at most 10 mV | 3.24 mV (3.03 to 3.08 mV elsewhere) | ss_hot | schematic | `comp_offset` |
-| sampler_thd, -1 dBFS at 100 kHz | at most -74 dBc | -97.2 dBc (-130.6 dBc at tt) | ff_cold | extracted int1 | `sampler` |
-| startup_fast | at most 1 %FS | 0.22 %FS (0 elsewhere) | ff_cold | extracted | `startup_fast` |
-| startup_slow | at most 1 %FS | 0.45 %FS (0.22 at ss_hot and ss_cold, 0 at tt) | ff_cold | extracted | `startup_slow` |
-| dc_fast | at most 1 %FS | 0.179 %FS (0.067 to 0.147 elsewhere) | ff_cold | extracted | `dc_fast` |
-| dc_slow | at most 1 %FS | 0.196 %FS (0.067 to 0.161 elsewhere) | ff_cold | extracted | `dc_slow` |
-| agree_fast: model against transistors, five DC inputs | at most 1 %FS | 0.335 %FS (0.223 at tt) | ss_hot, ss_cold, ff_cold | model, extracted | `dc_fast` |
+| sampler_thd, -1 dBFS at 100 kHz | at most -74 dBc | -102.2 dBc (-102.8 to -121.6 dBc elsewhere) | ss_cold | extracted int1 | `sampler` |
+| startup_fast | at most 1 %FS | 0.22 %FS (0 elsewhere) | ss_cold | extracted | `startup_fast` |
+| startup_slow | at most 1 %FS | 0.22 %FS (0 elsewhere) | ss_hot | extracted | `startup_slow` |
+| dc_fast | at most 1 %FS | 0.161 %FS (0.067 to 0.085 elsewhere) | ss_hot | extracted | `dc_fast` |
+| dc_slow | at most 1 %FS | 0.179 %FS (0.063 to 0.138 elsewhere) | ss_cold | extracted | `dc_slow` |
+| agree_fast: model against transistors, five DC inputs | at most 1 %FS | 0.335 %FS | every corner | model, extracted | `dc_fast` |
 | agree_slow | at most 1 %FS | 0.446 %FS (0.223 to 0.335 elsewhere) | ff_cold | model, extracted | `dc_slow` |
 | logic_bench: failed checks around the model | 0 | 0 in 11,627 cycles | one run | RTL and model | `logic` |
 | logic_reset: unknown outputs after reset | 0 | 0 | one run | RTL | `logic` |
 | flow_setup, flow_hold: slack at 8 MHz, 5 % derate | at least 0 ns | 52.17 ns, 0.25 ns | slow, fast Liberty | routed | `flow` |
 | flow_route: violations after detailed routing | 0 | 0 | one run | routed | `flow` |
 | comp_ph2_margin (own): PH2's rise after a 10 uV decision | at least 0 ns | 1.23 ns (2.68 ns at ss_hot) | ff_cold | schematic | `comp_check` |
-| model_sine_sndr (own): model on the sine's stimulus | at most 1 dB | 0.55 dB (model 80.20 dB, transistors 80.75 dB) | tt only | model, extracted | `sine_fast` |
-| model_sine_histogram (own): largest code-count difference | at most 2 % | 3.19 %, missed (`signoff/pending`) | tt only | model, extracted | `sine_fast` |
+| model_sine_sndr (own): model on the sine's stimulus | at most 1 dB | 4.38 dB (model 79.95 dB, transistors 75.57 dB), missed (`signoff/pending`) | tt only | model, extracted | `sine_fast` |
+| model_sine_histogram (own): largest code-count difference | at most 2 % | 1.01 % | tt only | model, extracted | `sine_fast` |
 
 The model's noise is an estimate from `.noise` (about 295 uV rms a sample at tt, referred to the
 input), not a transient noise simulation. The transistor sine is one 1024-cycle record at one
 input phase; a second-order loop's SNDR over such a record moves by several dB with the phase
-alone. `dc_fast` and `dc_slow` also print `decision_margin_ns`, the least time over the run from
-a comparator output edge to the following PH2 rise: 1.11, 0.90, 0.83 and 0.60 ns in fast mode
-and 1.18, 1.18, 0.67 and 0.59 ns in slow mode at tt, ss_hot, ss_cold and ff_cold, so every
+alone, and the run of 1ad2081, whose circuits differed only in the CMFB's track order, read
+80.75 dB. `dc_fast` and `dc_slow` also print `decision_margin_ns`, the least time over the run
+from a comparator output edge to the following PH2 rise: 1.18, 1.17, 0.89 and 0.63 ns in fast
+mode and 1.11, 1.19, 0.72 and 0.80 ns in slow mode at tt, ss_hot, ss_cold and ff_cold, so every
 decision reaches the DAC before PH2; `comp_check` holds the slowest decision (10 uV from the
 trip point) before PH2 at every corner. The comparator rows (`comp_check`, the project's own)
 are met at every corner, with a decision at 1 mV within 1.54 ns (limit 2 ns) and kickback
 within 1.32 mV on the summing node and 1.35 mV on the taps. The crossings of the
 specification's ranges, run once outside CI by `make crossings`, are in `doc/crossings.md`.
 
-The whole run took 25.9 minutes on 8 cores and 136.6 CPU-minutes of user and system time, as
+The whole run took 25.6 minutes on 8 cores and 138.4 CPU-minutes of user and system time, as
 `.ci/run` printed them (plan: at most 40 minutes and 200 CPU-minutes). The spectrum, the DC
 transfer and the model's SNDR against amplitude of that run were plotted by `make plots`:
 

@@ -99,7 +99,7 @@ at ±1.1 V. While rst_n is low, code reads 3 and the flag is low.
 
 ## Performance
 
-The figures below come from one run of the whole sign-off in a clean clone of commit 1ad2081
+The figures below come from one run of the whole sign-off in a clean clone of commit 7fe6414
 (`.ci/run`). Every row holds at the four corners of the specification unless it names one:
 tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C).
 "Extracted" means both integrators' extracted netlists with the other blocks as schematics;
@@ -109,39 +109,42 @@ specification.
 
 | row | limit | result | worst | view | run |
 |---|---|---|---|---|---|
-| sndr_fast: peak SNDR, fast mode, 8 draws at each corner (stretch 72 dB) | at least 66 dB | 73.44 dB (73.44 to 77.66 dB), stretch met | ff_cold, draw 5 | model | `model_fast` |
-| sndr_slow: peak SNDR, slow mode, 8 draws at each corner | at least 66 dB | 73.82 dB (73.82 to 77.88 dB) | tt, draw 5 | model | `model_slow` |
-| sine_tt: SNDR, fast mode, -2 dBFS sine, 1024 cycles, one record | at least 66 dB | 80.75 dB (SNR 85.5 dB, THD -81.5 dB) | tt only | extracted | `sine_fast` |
-| power_fast | at most 2 mW | 1.374 mW | tt only | extracted | `sine_fast` |
+| sndr_fast: peak SNDR, fast mode, 8 draws at each corner (stretch 72 dB) | at least 66 dB | 72.11 dB (72.11 to 78.65 dB), stretch met | ff_cold, draw 5 | model | `model_fast` |
+| sndr_slow: peak SNDR, slow mode, 8 draws at each corner | at least 66 dB | 72.17 dB (72.17 to 78.25 dB) | ff_cold, draw 5 | model | `model_slow` |
+| sine_tt: SNDR, fast mode, -2 dBFS sine, 1024 cycles, one record | at least 66 dB | 75.57 dB (SNR 76.3 dB, THD -77.9 dB) | tt only | extracted | `sine_fast` |
+| power_fast | at most 2 mW | 1.377 mW | tt only | extracted | `sine_fast` |
 | power_slow (stretch 0.18 mW) | at most 0.3 mW | 0.239 mW, stretch missed | tt only | extracted | `sine_slow` |
 | ota_gain_fast, ota_gain_slow | at least 50 dB | 57.2 dB, 59.1 dB | ss_hot | extracted | `ota_fast`, `ota_slow` |
 | int2_gain_fast | at least 50 dB | 57.1 dB | ss_hot | extracted int2 | `ota_fast` of `phasmid_int2.toml` |
 | pm_dm_fast, pm_dm_slow | at least 60 deg | 80.8 deg, 81.4 deg | ss_cold, ss_hot | extracted | `ota_fast`, `ota_slow` |
-| pm_cm_fast, pm_cm_slow | at least 60 deg | 82.7 deg, 84.6 deg | ss_cold | extracted | `ota_fast`, `ota_slow` |
-| settle_fast, settle_slow | at most 55 ns, 440 ns | 32.6 ns, 182 ns | ss_hot | extracted | `settle_fast`, `settle_slow` |
-| int1_settle_fast | at most 55 ns | 32.5 ns | ss_hot | extracted int1 | `settle_fast` of `phasmid_int1.toml` |
-| settle_fast and settle_fast_margin (own, 45 ns) at the crossings | at most 55 ns, 45 ns | 37.1 ns | ff, 125 C, 1.62 V, high passives | extracted | `settle_fast` of `phasmid_crossings.toml` |
-| ota_gain_slow at the crossings | at least 50 dB | 51.3 dB | ff, 125 C, 1.62 V | extracted | `ota_slow` of `phasmid_crossings.toml` |
+| pm_cm_fast, pm_cm_slow | at least 60 deg | 82.5 deg, 84.5 deg | ss_cold | extracted | `ota_fast`, `ota_slow` |
+| settle_fast, settle_slow | at most 55 ns, 440 ns | 37.2 ns, 182 ns | ss_hot | extracted | `settle_fast`, `settle_slow` |
+| int1_settle_fast | at most 55 ns | 37.0 ns | ss_hot | extracted int1 | `settle_fast` of `phasmid_int1.toml` |
+| settle_fast and settle_fast_margin (own, 45 ns) at three crossings | at most 55 ns, 45 ns | 41.2 ns (32.7 and 38.7 ns at the others) | ff, 125 C, 1.62 V, high passives | extracted | `settle_fast` of `phasmid_crossings.toml` |
+| ota_gain_slow at three crossings | at least 50 dB | 51.3 dB | ff, 125 C, 1.62 V | extracted | `ota_slow` of `phasmid_crossings.toml` |
 | comp_offset: sigma of 20 draws, outermost pair | at most 10 mV | 3.24 mV (3.03 to 3.08 mV elsewhere) | ss_hot | schematic | `comp_offset` |
-| sampler_thd, -1 dBFS at 100 kHz | at most -74 dBc | -97.2 dBc (-130.6 dBc at tt) | ff_cold | extracted int1 | `sampler` |
-| startup_fast | at most 1 %FS | 0.22 %FS (0 elsewhere) | ff_cold | extracted | `startup_fast` |
-| startup_slow | at most 1 %FS | 0.45 %FS (0.22 at ss_hot and ss_cold, 0 at tt) | ff_cold | extracted | `startup_slow` |
-| dc_fast | at most 1 %FS | 0.179 %FS (0.067 to 0.147 elsewhere) | ff_cold | extracted | `dc_fast` |
-| dc_slow | at most 1 %FS | 0.196 %FS (0.067 to 0.161 elsewhere) | ff_cold | extracted | `dc_slow` |
-| agree_fast: model against transistors, five DC inputs | at most 1 %FS | 0.335 %FS (0.223 at tt) | ss_hot, ss_cold, ff_cold | model, extracted | `dc_fast` |
+| sampler_thd, -1 dBFS at 100 kHz | at most -74 dBc | -102.2 dBc (-102.8 to -121.6 dBc elsewhere) | ss_cold | extracted int1 | `sampler` |
+| startup_fast | at most 1 %FS | 0.22 %FS (0 elsewhere) | ss_cold | extracted | `startup_fast` |
+| startup_slow | at most 1 %FS | 0.22 %FS (0 elsewhere) | ss_hot | extracted | `startup_slow` |
+| dc_fast | at most 1 %FS | 0.161 %FS (0.067 to 0.085 elsewhere) | ss_hot | extracted | `dc_fast` |
+| dc_slow | at most 1 %FS | 0.179 %FS (0.063 to 0.138 elsewhere) | ss_cold | extracted | `dc_slow` |
+| agree_fast: model against transistors, five DC inputs | at most 1 %FS | 0.335 %FS | every corner | model, extracted | `dc_fast` |
 | agree_slow | at most 1 %FS | 0.446 %FS (0.223 to 0.335 elsewhere) | ff_cold | model, extracted | `dc_slow` |
 | logic_bench: failed checks around the model | 0 | 0 in 11,627 cycles | one run | RTL and model | `logic` |
 | logic_reset: unknown outputs after reset | 0 | 0 | one run | RTL | `logic` |
 | flow_setup, flow_hold: slack at 8 MHz, 5 % derate | at least 0 ns | 52.17 ns, 0.25 ns | slow, fast Liberty | routed | `flow` |
 | flow_route: violations after detailed routing | 0 | 0 | one run | routed | `flow` |
 | comp_ph2_margin (own): PH2's rise after a 10 uV decision | at least 0 ns | 1.23 ns (2.68 ns at ss_hot) | ff_cold | schematic | `comp_check` |
-| model_sine_sndr (own): model on the sine's stimulus | at most 1 dB | 0.55 dB (model 80.20 dB, transistors 80.75 dB) | tt only | model, extracted | `sine_fast` |
-| model_sine_histogram (own): largest code-count difference | at most 2 % | 3.19 %, missed (`signoff/pending`) | tt only | model, extracted | `sine_fast` |
+| model_sine_sndr (own): model on the sine's stimulus | at most 1 dB | 4.38 dB (model 79.95 dB, transistors 75.57 dB), missed (`signoff/pending`) | tt only | model, extracted | `sine_fast` |
+| model_sine_histogram (own): largest code-count difference | at most 2 % | 1.01 % | tt only | model, extracted | `sine_fast` |
 
-The model's peak SNDR is 73.44 dB in the worst of its 64 runs (two modes, four corners, eight
+The model's peak SNDR is 72.11 dB in the worst of its 64 runs (two modes, four corners, eight
 draws); the untrimmed comparator offsets are the largest single cost in the worst draws. The
-transistor sine at tt reads 80.75 dB in one record at one input phase; the model on the same
-stimulus reads 80.20 dB as the mean of eight sampling instants, whose records scatter by 2.9 dB.
+transistor sine at tt reads 75.57 dB in one record at one input phase (80.75 dB in the run of
+1ad2081, whose circuits differed only in the CMFB's track order); the model on the same stimulus
+reads 79.95 dB as the mean of eight sampling instants, whose records spread by 2.1 dB. One
+record does not resolve a difference of a few dB, and the comparison stands in
+`signoff/pending`.
 
 ## Noise
 
@@ -149,16 +152,15 @@ ngspice has no periodic noise analysis, and its devices make no noise in a trans
 noise of this clocked circuit is an estimate. The model benches take it from `.noise` of the
 first integrator held in each phase: the sampled kT/C of Cs1 and the OTA's noise over its
 bandwidth, referred to the input and added to every sample as a seeded random value.
-The estimate is 293 to 295 µV rms a sample at tt in fast mode (318 to 319 µV at ss_hot, 236 to
-238 µV at ss_cold) and 274 to 277 µV in slow mode, referred to the differential input
-(clean-clone run of 1ad2081). Spread
-evenly over the Nyquist band it leaves 1/32 of that power in the signal band, which alone would limit the
+The estimate is 293 to 296 µV rms a sample at tt in fast mode (318 to 319 µV at ss_hot, 236 to
+239 µV at ss_cold) and 274 to 277 µV in slow mode, referred to the differential input, over the
+eight draws of the clean-clone run of 7fe6414. Spread evenly over the Nyquist band it leaves 1/32 of that power in the signal band, which alone would limit the
 SNR of a -2 dBFS sine to about 81 dB. The transistor sine is a noiseless transient, so its
-80.75 dB holds no circuit noise.
+75.57 dB holds no circuit noise.
 
 ## Plots
 
-Each plot was drawn by `make plots` from the clean-clone run of 1ad2081, and its title names
+Each plot was drawn by `make plots` from the clean-clone run of 7fe6414, and its title names
 the run.
 
 The output spectrum of the -2 dBFS sine at tt, on transistors with both integrators

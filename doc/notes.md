@@ -414,3 +414,12 @@ common mode. The settling deck now stops half a time step off its step grid (on 
 last step was 0.1 fs and it stopped with 'timestep too small' at ff, 125 C, 1.62 V) and sets
 starting guesses on the CMFB control nodes, without which the operating point failed at
 ss, -40 C, 1.62 V.
+
+## Sampler record under the loosened tolerances
+Once int1's OTA grew to 32 fingers, the sampler bench under the modulator's loosened tolerances
+(truncation 50, charge 1e-13, bypass) read -97.2 dBc at ff_cold against -125.8 dBc at worst
+before; single samples sat 10 to 20 mV off the sine in a schematic run there, and after the
+CMFB's tracks were reordered the record taken after PH1D's fall was refused as an incoherent tone
+at ss_cold and ff_cold. The same deck at gear's own tolerances gave clean records: -102.8,
+-104.2, -102.2 and -121.6 dBc at tt, ss_hot, ss_cold and ff_cold. The sampler deck now runs at
+gear's own tolerances, at about 80 s of CPU a corner against 20 s.
