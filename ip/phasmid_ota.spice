@@ -2,7 +2,7 @@
 .subckt phasmid_ota VDD VSS INP INN OUTP OUTN CMI VBN VBNC VBP VBPC fingers=32
 
 * tail, twice 'fingers' fingers of the bias replica: 8 uA a finger fast, 1 uA slow; 256 uA fast at 32
-* VSD 0.65 V against VDSAT 0.15 V at ss_cold
+* VSD 0.61 V against VDSAT 0.14 V at ss, -40 C, 1.62 V (ota_fast, x_ss_cold of tb/crossings.toml)
 XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w={8*fingers} l=1 nf={2*fingers} ad={2*fingers} as={2*fingers+0.32} pd={9*fingers} ps={9*fingers+8.16}
 
 * input pair, bulk on the tail, 2 rows of 5 fingers of 15 um each; at 32 fingers gm/ID 11 and
