@@ -216,9 +216,10 @@ changed the design; none eased a limit. The result of each test is kept in
      - With VDD at 0 and INP at 1.05 V the summing network's transmission gate forward-biased
        its PMOS drain into an n-well on VDD: 0.54 mA steady.
      - High
-     - The summing network samples u through bootstrapped NMOS switches; no input pin
-       reaches a p+ junction.
-     - ``refs_first``: steady pin currents at VDD = 0 with each input pin at 1.3 V.
+     - The summing network samples u through bootstrapped NMOS switches; INP and INN reach
+       no p+ junction.
+     - ``refs_first``: steady pin currents at VDD = 0 with VREFP at 1.3 V, VREFN at 0.3 V
+       and INP or INN at 1.3 V.
    * - R12
      - ``refs_first`` counted normal switching current (1.35 pC into VREFN at each PH1 rise)
        as power-up current.

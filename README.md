@@ -119,7 +119,7 @@ over the same nets, and no input pin couples to them.
 |---|---|
 | `phasmid_int1` | first integrator: bootstrapped input switches, Cs1 and a 7-unit DAC per side (cap_mim_m3_1, 190 fF units), Ci1, folded-cascode OTA at 32 fingers, switched-capacitor CMFB |
 | `phasmid_int2` | second integrator: one-unit Cs2 and Ci2, the same OTA at a quarter of the current (8 fingers), and the same CMFB |
-| `phasmid_sum` | passive summing network, 1 : 2 : 1 from u, x1 and x2, reset in phase 2; u sampled through bootstrapped NMOS switches, so that no input pin reaches a p+ junction |
+| `phasmid_sum` | passive summing network, 1 : 2 : 1 from u, x1 and x2, reset in phase 2; u sampled through bootstrapped NMOS switches, so that INP and INN reach no p+ junction |
 | `phasmid_comp` | comparator: always-on lvt preamplifier (SP against RP, SN against RN) on matched current-source tails from a local reference, with cascodes against kickback, StrongARM latch, set-reset output latch |
 | `phasmid_ladder` | res_high_po threshold ladder with MIM-decoupled taps and the 0.8 V midpoint VCMO |
 | `phasmid_clkgen` | non-overlapping phases PH1, PH2, their delayed copies and the comparator strobe from CLK |
@@ -157,8 +157,11 @@ output logic is synthesised, placed and routed by the kit's stock OpenROAD flow 
 `phasmid_out` takes CLK, an active-low reset `rst_n` and D0..D6, and gives `code[2:0]` and
 `overload` (`doc/datasheet.md`).
 
-The references and the input may be applied before VDD. No input pin reaches a p+ junction,
-and with VDD at 0 and each pin at 1.3 V the pins drew at most 17 µA (VREFP, through the ladder),
+The references and the input may be applied before VDD. INP and INN reach no p+ junction.
+VREFP and VREFN reach p+ junctions in the n-well on VDD through the ladder's midpoint, so while
+VDD is at 0 part of the ladder current flows out of the VDD pin. VDD must be driven to 0 V, not
+left floating, while the references are applied. With VDD at 0, VREFP at 1.3 V, VREFN at 0.3 V
+and INP or INN at 1.3 V the pins drew at most 17 µA (VREFP, through the ladder),
 13 µA (VREFN) and 3 nA (INP, INN) at tt, ss_hot and ff_cold; while VDD ramped, VREFP and INP
 peaked at 23 µA and 40 µA below VDD = 0.9 V (`refs_first` by `signoff sim` on the circuits of
 1ad2081, both integrators extracted).

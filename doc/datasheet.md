@@ -74,10 +74,13 @@ differential input of VREFP - VREFN gives code 7 on average.
 
 ## Power-up
 
-You can apply the references and the input before VDD: no input pin reaches a p+ junction.
-With VDD at 0 and each pin at 1.3 V, VREFP drew 17 µA (the ladder's current), VREFN 13 µA and
-INP and INN 3 nA at most, and while VDD ramped to 0.4 V below them VREFP and INP peaked at 23 µA
-and 40 µA (`refs_first` at tt, ss_hot and ff_cold by `signoff sim` on the circuits of 1ad2081,
+You can apply the references and the input before VDD. INP and INN reach no p+ junction.
+VREFP and VREFN reach p+ junctions in the n-well on VDD through the ladder's midpoint, so while
+VDD is at 0 part of the ladder current flows out of the VDD pin. VDD must be driven to 0 V, not
+left floating, while the references are applied.
+With VDD at 0, VREFP at 1.3 V, VREFN at 0.3 V and INP or INN at 1.3 V, VREFP drew 17 µA (the
+ladder's current), VREFN 13 µA and INP and INN 3 nA at most, and while VDD ramped to 0.4 V below
+them VREFP and INP peaked at 23 µA and 40 µA (`refs_first` at tt, ss_hot and ff_cold by `signoff sim` on the circuits of 1ad2081,
 both integrators extracted).
 Then start the clock and hold rst_n low for at least one clock cycle. The modulator biases
 itself: its bootstrap capacitors, switched-capacitor CMFB and bias chain settle within the

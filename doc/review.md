@@ -18,7 +18,7 @@ benches by `signoff sim`, or scratch decks where said.
 | DR7 | `settle_fast` at ss_hot prints `tau_ns` and `overshoot_pct` beside `settle_ns` | Row met, design target missed. On the extracted int1 at ss_hot `settle_ns` is 50.7 ns (limit 55 ns), tau 7.10 ns against the 5.5 ns target, slew 55.8 V/us against 60 V/us: the extracted virtual grounds and top plates carry 260 to 285 fF each. Listed in `signoff/pending`. Met in the fourth step (R8): with int1's OTA at 32 fingers `settle_ns` is 37.2 ns at ss_hot with tau 5.11 ns and slew 87.0 V/us (clean-clone run of 7fe6414). |
 | DR8 | `model_fast` and `model_slow` print, in each of 8 draws at every corner, `peak_sndr_db` and `peak_sndr_no_offsets_db` (the same blocks with every trip point at its tap, at the amplitude of the peak) | Done, clean-clone run of 43a31df (model). Mean over the 8 draws with offsets as simulated and zeroed, fast mode: 75.50 and 76.07 dB at tt, 75.40 and 75.42 at ss_hot, 76.11 and 76.58 at ss_cold, 75.78 and 76.44 at ff_cold; slow mode: 75.59 and 75.34, 75.93 and 75.80, 76.18 and 76.04, 75.53 and 75.97. The offsets cost 0.0 to 0.7 dB on average; in the worst draw of each corner 2.2 to 5.0 dB (fast mode at tt 72.50 dB against 76.90 dB zeroed, slow mode at tt 72.25 against 77.21 dB), within the 2 to 5 dB that the plan sets aside. The comparators' largest offset in summing-node volts is 11.7 to 12.9 mV over the draws; g_u is 0.160 (ff_cold) to 0.176 (ss_hot). |
 | DR9 | `tests/test_meas.py::test_20mv_reads_one_percent` | Passes: 20 mV of differential error reads 1.00 %FS. |
-| DR10 | `startup_fast`, `startup_slow` ramp the references and input with VDD; `make refs-first` applies them first | Met in the fourth step (R11, R12): with no input pin on a p+ junction and the peaks judged only while VDD is more than 0.4 V below the pin, `refs_first` read at most 17 uA on VREFP, 13 uA on VREFN and 3 nA on INP and INN at VDD = 0, and peaks of 23 uA (VREFP) and 40 uA (INP) while VDD ramped, at tt, ss_hot and ff_cold (`signoff sim` on the circuits of 1ad2081, both integrators extracted). Before that, partly met. The start-up rows ramp the references and input with VDD and are met at every corner (at most 0.22 %FS). With the references and input applied first (`refs_first` at tt by `signoff sim`, this step's final circuit), the steady currents at VDD = 0 are 14 uA (VREFP), 10 uA (VREFN), 0.54 mA (INP at 1.05 V, through the summing switches' wells) and 4 uA (INN); while VDD ramps, the pins' peak currents are 2.8 mA (VREFP), 4.9 mA (VREFN), 1.9 mA (INP) and 1.3 mA (INN), above the 1 mA aim, so the README asks for VDD first. The case stands in `signoff/pending`. |
+| DR10 | `startup_fast`, `startup_slow` ramp the references and input with VDD; `make refs-first` applies them first | Met in the fourth step (R11, R12): with INP and INN on no p+ junction and the peaks judged only while VDD is more than 0.4 V below the pin, `refs_first` read at most 17 uA on VREFP, 13 uA on VREFN and 3 nA on INP and INN at VDD = 0 with VREFP at 1.3 V, VREFN at 0.3 V and INP or INN at 1.3 V, and peaks of 23 uA (VREFP) and 40 uA (INP) while VDD ramped, at tt, ss_hot and ff_cold (`signoff sim` on the circuits of 1ad2081, both integrators extracted). Before that, partly met. The start-up rows ramp the references and input with VDD and are met at every corner (at most 0.22 %FS). With the references and input applied first (`refs_first` at tt by `signoff sim`, this step's final circuit), the steady currents at VDD = 0 are 14 uA (VREFP), 10 uA (VREFN), 0.54 mA (INP at 1.05 V, through the summing switches' wells) and 4 uA (INN); while VDD ramps, the pins' peak currents are 2.8 mA (VREFP), 4.9 mA (VREFN), 1.9 mA (INP) and 1.3 mA (INN), above the 1 mA aim, so the README asks for VDD first. The case stands in `signoff/pending`. |
 | C1 | `comp_offset` at the outermost tap pair (threshold 6g/7), with the midpoint pair as `offset_mid_mv` | Met. With the new comparator (SP against RP, SN against RN) the outermost pair's offset sigma over 20 draws is 3.64 mV at tt, 3.56 mV at ss_hot, 3.52 mV at ss_cold and 3.82 mV at ff_cold (`signoff sim --samples 20` at each corner), under the row's 10 mV and the plan's 5 mV. |
 | R1 | `comp_check` at every corner (own rows); the SNDR routine and `dc_fast`/`dc_slow`, which refuse a record with an output between levels at a clock rise and print `decision_margin_ns` | Met. The comparator alone meets every `comp_check` row at every corner (clean-clone run of 1fbd1d7): no undecided output, no wrong decision and no edge between decisions at 0, 10 uV and 1 mV from the trip point; decision at 1 mV 0.88 ns at tt, 1.55 ns at ss_hot, 1.42 ns at ss_cold, 0.54 ns at ff_cold (limit 2 ns); kickback at most 0.53 mV on the summing node and 1.36 mV on the taps. In the whole modulator the loosened tolerances first left latches at mid level and, once the steps were raised, set held latches the other way at the clock's rise; with `tb/strobe_steps.inc` every record of `dc_fast`, `dc_slow`, `startup_fast` and `startup_slow` at the four corners and of `sine_fast` and `sine_slow` at tt was taken and met in that run (`doc/notes.md` gives the 64-cycle runs behind the window). |
 | R2 | `settle_fast`, `settle_slow` take the switching DAC bit from a comparator strobed by the clock generator; `decision_margin_ns` in `dc_fast`, `dc_slow` | Met. On the extracted int1 `settle_fast` reads 33.3 to 50.7 ns over the corners (worst ss_hot, limit 55 ns) in `signoff run signoff/phasmid_int1.toml`. `dc_fast` at tt prints `decision_margin_ns` = 0.48 ns (D settled before PH2's rise); 40-cycle scratch runs (comparator before its nfets moved to L 0.18) gave 1.04 to 2.35 ns before PH2 for D and 0.83 to 1.99 ns for the DAC gates over the four corners. In the fourth step the slowest decision is held before PH2 by `comp_check`'s own row instead (R7). |
