@@ -80,8 +80,12 @@ within 1.32 mV on the summing node and 1.35 mV on the taps. The crossings of the
 specification's ranges, run once outside CI by `make crossings`, are in `doc/crossings.md`.
 
 The whole run took 25.6 minutes on 8 cores and 138.4 CPU-minutes of user and system time, as
-`.ci/run` printed them (plan: at most 40 minutes and 200 CPU-minutes); clean-clone runs of the same simulations on later commits took 26.9 minutes and 148.4 CPU-minutes (836f5fe) and 32.2 minutes and 184.0 CPU-minutes (3d53159), as the machine's speed moved; that of 59619ec, with the same worst figures, took 70.8 minutes and 386.2 CPU-minutes, over the plan, which `signoff/pending` lists. The spectrum, the DC
-transfer and the model's SNDR against amplitude of that run were plotted by `make plots`:
+`.ci/run` printed them (plan: at most 40 minutes and 200 CPU-minutes); clean-clone runs of the
+same simulations on later commits took 26.9 minutes and 148.4 CPU-minutes (836f5fe) and 32.2
+minutes and 184.0 CPU-minutes (3d53159), as the machine's speed moved; that of 59619ec, with the
+same worst figures, took 70.8 minutes and 386.2 CPU-minutes, over the plan, which
+`signoff/pending` lists. The spectrum, the DC transfer and the model's SNDR against amplitude of
+the run of 7fe6414 were plotted by `make plots`:
 
 ![Output spectrum, sine_fast at tt](doc/img/spectrum_tt.png)
 

@@ -80,8 +80,8 @@ VDD is at 0 part of the ladder current flows out of the VDD pin. VDD must be dri
 left floating, while the references are applied.
 With VDD at 0, VREFP at 1.3 V, VREFN at 0.3 V and INP or INN at 1.3 V, VREFP drew 17 µA (the
 ladder's current), VREFN 13 µA and INP and INN 3 nA at most, and while VDD ramped to 0.4 V below
-them VREFP and INP peaked at 23 µA and 40 µA (`refs_first` at tt, ss_hot and ff_cold by `signoff sim` on the circuits of 1ad2081,
-both integrators extracted).
+them VREFP and INP peaked at 23 µA and 40 µA (`refs_first` at tt, ss_hot and ff_cold by
+`signoff sim` on the circuits of 1ad2081, both integrators extracted).
 Then start the clock and hold rst_n low for at least one clock cycle. The modulator biases
 itself: its bootstrap capacitors, switched-capacitor CMFB and bias chain settle within the
 first 32 cycles after the ramp, which the start-up rows check in both modes at every corner.
